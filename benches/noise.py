@@ -9,12 +9,12 @@ import measure
 
 # first match wins; the vmid_tia section is the vmid cell's xrf resistors
 BLOCKS = {
-    "vmid_tia": r"\.xdut\.xvmid\.xrf",
-    "tia": r"\.xdut\.xtia\.",
-    "phase": r"\.xdut\.xphase\.",
-    "driver": r"\.xdut\.xdriver\.",
-    "vmid": r"\.xdut\.xvmid\.",
-    "bias": r"\.xdut\.xbias\.",
+    "vmid_tia": r"\.xdut\.xcore\.xvmid\.xrf",
+    "tia": r"\.xdut\.xcore\.xtia\.",
+    "phase": r"\.xdut\.xcore\.xphase\.",
+    "driver": r"\.xdut\.xcore\.xdriver\.",
+    "vmid": r"\.xdut\.xcore\.xvmid\.",
+    "bias": r"\.xdut\.xcore\.xbias\.",
     "coil": r"\.xcoil\.",
 }
 

@@ -17,7 +17,7 @@ cadc out 0 2p
 .control
 tran 100n 20u
 meas tran out_avg avg v(out) from=10u to=20u
-meas tran vmid_avg avg v(xdut.vmid) from=10u to=20u
+meas tran vmid_avg avg v(xdut.xcore.vmid) from=10u to=20u
 meas tran tia_avg avg v(xdut.tia_out) from=10u to=20u
 let out_mv = (out_avg - @vsup[dc]/2)*1000
 let vmid_mv = (vmid_avg - @vsup[dc]/2)*1000

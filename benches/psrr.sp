@@ -16,7 +16,7 @@ cadc out 0 2p
 .control
 ac lin 1 100k 100k
 let psrr_db = db(v(vdd)/v(out))
-let vmid_db = db(v(xdut.vmid)/v(vdd))
+let vmid_db = db(v(xdut.xcore.vmid)/v(vdd))
 print psrr_db vmid_db
 .endc
 .end

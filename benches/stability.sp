@@ -10,15 +10,8 @@ rsup vsup vdd 0.5
 ipri 0 pri dc 0
 xcoil pri iin benchcoil
 
-* the top level, built here so that each join takes a probe
-xbias vdd 0 ib_tia ib_ph ib_drv bias
-xvmid vdd 0 vmid vmid_tia vmid
-xtia vdd 0 ib_tia vmid_tia iin tia_out tia_fb g5 g4 g3 g2 g1 g0 tia
-xphase vdd 0 ib_ph vmid tia_out ph_out ph_fb p3 p2 p1 p0 phase
-xdriver vdd 0 ib_drv vmid ph_out drv drv_fb out driver
-cw_tia tia_out 0 30f
-cw_ph ph_out 0 30f
-cw_drv drv 0 20f
+* the core, with a probe at each join
+xcore vdd 0 iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira_core
 cadc out 0 2p
 
 * probes: voltage from out to fb, current into fb

@@ -185,8 +185,167 @@ below are from trim runs on the schematic (``signoff sim signoff/resmira.toml tr
      - C0 cut to seven units, so the bank reaches 7 to 22 units; the nominal
        phase code at tt becomes 7
 
-With seven units every row is met in the make test run at da9eb7e, but both ends are
-tight. At ss, 105 C all 30 samples trim to phase code 1, one spare code, and at ff,
-25 C the gain row's trim uses code 15 and lands at 5.77 degrees. The range needed (8.1
-to 22.1 units) is only one unit narrower than the bank's. An anti-alias pole nearer
-12 MHz or a smaller Rin footprint would narrow it.
+With seven units every row was met in the make test run at da9eb7e, but both ends
+were tight: at ss, 105 C all 30 samples trimmed to phase code 1, and at ff, 25 C the
+gain row's trim used code 15.
+
+One film for the gain
+^^^^^^^^^^^^^^^^^^^^^
+
+Rin moved from res_generic_po to the same res_high_po_0p35 unit as Rfb (ten 20 kohm
+units each, one array), so the phase stage's gain is a ratio of one film and the
+transimpedance rests on the ladder's film alone. Rin's hand wire loads went with it;
+the kit's model carries the narrow units' own capacitance. The figures below are from
+trim runs on the schematic at the ends of the range (``signoff sim
+signoff/resmira.toml trim --corner CORNER --samples 0 --at temp=T --at vdd=V``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 28
+
+   * - Attempt
+     - Missed
+     - Cause
+     - Fix
+   * - Rin in res_high_po, ladder unit 1p41 x 30.95 um (nominal code 22), the first
+       cut's bank (C0 of seven 5 um units)
+     - Gain at ff, 25 C: 1229 and 1232 ohm at gain code 0 (solved -2.7), against at
+       least 1243.75. Phase there: 4.96 degrees at code 15 (solved 17.6), against at
+       least 5.41
+     - Without res_generic_po beside it, the res_high_po corner at ff and 25 C
+       (about -13%) lowers the untrimmed gain to 0.87 of nominal, which code 22 can't
+       reach; at ss, 105 C the gain is 1.15 of nominal. Without Rin's distributed
+       capacitance the lag fell by about 1 degree, and ff, 25 C needed 24.7 bank
+       units against 22
+     - Ladder unit lengthened so the nominal code is 28; C0 and the unit resized
+       (below)
+
+The lag outside the bank was split by block in an AC run at the trimmed codes. From ff,
+25 C to ss, 105 C (1.62 V) it moves by 1.38 degrees: the 2 kHz high-pass lead by 0.56
+(1.45 to 0.89), the TIA by 0.34 (1.03 to 1.37, mostly Cf), the anti-alias pole by 0.23
+(0.57 to 0.80) and the driver amplifier by 0.12 (0.19 to 0.31), with the phase
+amplifier about the same. The bank pole's own RC moves by a factor of 1.76 between the
+same points. So the bank had to cover 10.45 to 24.7 units of 5 um, a ratio r of 2.2.
+
+Cutting a lag outside the bank only narrows the span if it moves by more than about
+43% of its own size between the ends. The reason is that whatever lag is removed has
+to come back from the bank pole, whose step in degrees grows with its share. Only
+the high-pass lead (49%) and the amplifiers (about 48%) pass that test, and halving
+the amplifiers' lag would save nothing measurable. The high-pass corner is held near
+2 kHz, so it stays. The span is therefore covered by sizing the unit and C0 together,
+with r of 2.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 28
+
+   * - Sizing
+     - Result
+     - Comment
+     - Next
+   * - C0 of nine units, unit 5.2 um, ladder unit 32.0 um (not an attempt: no limit
+       missed)
+     - Every row met at the ends. The 30 samples at ss, 105 C solved phase codes 1.42
+       to 1.52, so sample 21 landed at 5.977 degrees on code 2. Gain codes there ran
+       from 58 to 62, one spare code
+     - The slow end sat halfway between codes, where the 0.52 degree step leaves the
+       largest residual
+     - Unit 5.28 um, so the slow end solves near code 1.2; ladder unit 31.9 um, which
+       moves every gain code down by about 0.6
+
+With the 5.28 um unit and the ladder unit at 31.9 um, the 30 samples at ss, 1.62 V
+and 105 C trimmed to phase code 1 (solved 1.11 to 1.21, 5.61 to 5.66 degrees) and gain
+codes 57 to 61, and the 30 at -40 C to phase code 2 and gain codes 41 to 45 (schematic,
+``signoff sim signoff/resmira.toml trim --corner ss_cold --samples 30 --at
+temp=-40,105 --at vdd=1.62``). With the TIA extracted, the gain at the nominal code
+fell by about 0.6%, so the ladder unit went back to 32.0 um; the trim records of the
+make test run give the final codes (README).
+
+TIA layout
+----------
+
+layout/tia.tcl draws the TIA from the kit's PCells (``make layout``). The input pair is
+four 16-finger blocks, each running ABBABAAB by finger pairs with its own tap ring, and
+a 2-finger dummy on vss at each end. The ladder is one row of 72 units (68 and two
+dummies at each end) mirrored about its centre, each switch beside its branch's last
+unit, and Cf is the kit's 4 x 4 array of 27.5 um units in a corner away from the pair.
+The cell is 305.5 x 254.9 um and carries 4.9 pF of extracted wiring capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 28
+
+   * - Attempt
+     - Missed
+     - Cause
+     - Fix
+   * - Pair, tail and XM3/XM4 each drawn as one long device
+     - Magic's latch-up rules LU.2 and LU.3
+     - 50 um fingers put diffusion more than 15 um from any tap
+     - Pair in four blocks, XM0 in three parts and XM3/XM4 in two, each with its own
+       tap ring; LVS merges them
+   * - tia_loop bench with vmid_tia behind 1 kohm alone
+     - tia_stability on the extracted TIA: 39.8 degrees at ff_hot against 45
+       (schematic 42.1)
+     - The bench, not the cell. Without the vmid cell's 200 pF, XM2's gate follows
+       the tail near crossover
+     - The bench carries the vmid cell's two MIMs on vmid_tia (57.7 degrees at ff_hot,
+       within 1 degree of the whole chain's stability bench)
+   * - Whole chain on Magic's extraction, one device a finger (412 MOSFETs)
+     - CI time: a trim shot took about 80 s against 20 s, which put make test near an
+       hour
+     - Each finger is its own BSIM4 instance
+     - layout/merge.py joins parallel fingers into one device with m and mult, keeping
+       every node's junction area; signoff simulates that netlist (``extracted``), and
+       tia_loop reads within 0.02 degrees of the finger-by-finger netlist
+   * - The same merge by Magic's ``ext2spice merge aggressive``
+     - tia_loop 53.4 degrees at ff_hot against 57.7 finger by finger
+     - Magic put a shared diffusion's whole area on one merged device: 1450 um2 of
+       junction on d2 in place of 384, and 513 on a in place of 30
+     - Merged by layout/merge.py from the flat extraction instead
+
+Magic's extraction of the kit's MIM array also counts the metal 4 over metal 3 overlap
+under each unit, about 1.09 pF between inn and fb (4.5% of Cf) and 170 fF on each of
+c1 and c2. It is left in, so the extracted TIA carries slightly more feedback and
+compensation capacitance than drawn.
+
+Supply rejection
+----------------
+
+psrr is a stretch row (at least 40 dB) and reads about 22 dB. The diagnosis deck
+benches/psrr_split.sp feeds each block from its own 0 V source and puts the 100 kHz
+ripple on one block at a time (``signoff sim signoff/resmira.toml psrr_split``,
+schematic TIA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - TIA
+     - 20.3
+     - 20.4
+     - 20.0
+   * - phase stage
+     - 37.2
+     - 38.8
+     - 37.5
+   * - bias
+     - 49.6
+     - 48.7
+     - 50.3
+   * - driver
+     - 48.1
+     - 45.9
+     - 49.9
+   * - vmid
+     - 83.8
+     - 79.2
+     - 90.2
+
+The TIA sets the figure. Its supply error, referred to its input, is multiplied by its
+noise gain at 100 kHz (about 40, Rf over the coil's reactance), so the TIA's own
+rejection at 100 kHz would have to reach about 72 dB for the chain to meet 40 dB. Work
+on it waits until every part of the specification is built.

@@ -2,15 +2,15 @@
 .subckt driver vdd vss ib vmid in drv fb out
 
 * unity gain, 20 kohm each
-xrin in vg vss sky130_fd_pr__res_high_po W=1 L=60.4 mult=1 m=1
-xrf vg fb vss sky130_fd_pr__res_high_po W=1 L=60.4 mult=1 m=1
+xrin in vg vss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrf vg fb vss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
 
 * amplifier
 xamp vdd vss ib vmid vg drv amp
 
 * anti-alias pole, 8.4 kohm into C_aa and the ADC's 2 pF (8.5 MHz at tt)
 * C_aa is small so that the pole follows R_aa and the ADC load alone
-xraa drv out vss sky130_fd_pr__res_high_po W=1 L=24.65 mult=1 m=1
+xraa drv out vss sky130_fd_pr__res_high_po_1p41 L=35.21 mult=1 m=1
 xcaa out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 
 * wire loads

@@ -129,9 +129,12 @@ def test_nominal_codes_read_from_their_file(tmp_path):
 
 
 def test_fixed_units_match_the_phase_stage():
-    text = (procedure.CODES_FILE.parent.parent / "spice" / "phase.spice").read_text()
-    units = re.findall(r"(?m)^xc0_\d+ vg fb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ", text)
+    root = procedure.CODES_FILE.parent.parent
+    bank = set(re.findall(r"cap_mim_m3_1 (W=\S+ L=\S+) MF=1", (root / "xschem" / "capbank.sch").read_text()))
+    assert len(bank) == 1
+    units = re.findall(r"(?m)^xc0_\d+ vg fb sky130_fd_pr__cap_mim_m3_1 (W=\S+ L=\S+) ", (root / "spice" / "phase.spice").read_text())
     assert len(units) == procedure.FIXED_UNITS
+    assert set(units) == bank
 
 
 def test_nearest_holds_codes_in_range():

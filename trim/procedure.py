@@ -15,8 +15,8 @@ GAIN_CODES = 64
 PHASE_CODES = 16
 CODES_FILE = Path(__file__).absolute().parent.parent / "benches" / "codes.spice"
 
-# phase-stage feedback capacitance in bank units: C0 is seven units, then the code
-FIXED_UNITS = 7.0
+# phase-stage feedback capacitance in bank units: C0 is nine units, then the code
+FIXED_UNITS = 9.0
 
 # sensitivity shots step this far from the nominal codes, toward the middle of each range
 GAIN_STEP = 16

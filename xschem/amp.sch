@@ -487,7 +487,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=CC model=cap_mim_m3_1 W=38
 C {devices/lab_pin.sym} 1000 -730 0 1 {name=l97 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 1000 -670 0 1 {name=l98 sig_type=std_logic lab=out}
 T {2.9 pF. GBW is gm1 / (2 pi CC), about 70 MHz at tt with the phase-stage load. Bottom plate (c1) on out} 1020 -710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -550 0 0 {name=RZ W=1 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -550 0 0 {name=RZ L=4.67 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -580 0 1 {name=l99 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 1000 -520 0 1 {name=l100 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 980 -550 0 0 {name=l101 sig_type=std_logic lab=vss}

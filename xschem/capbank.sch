@@ -12,51 +12,51 @@ C {devices/ipin.sym} -900 -380 0 0 {name=p5 lab=p3}
 C {devices/ipin.sym} -900 -350 0 0 {name=p6 lab=p2}
 C {devices/ipin.sym} -900 -320 0 0 {name=p7 lab=p1}
 C {devices/ipin.sym} -900 -290 0 0 {name=p8 lab=p0}
-T {bank units, 5 x 5 um cap_mim_m3_1 (53 fF), one instance each} -560 -330 0 0 0.25 0.25 {}
+T {bank units, 5.28 x 5.28 um cap_mim_m3_1 (59 fF), one instance each} -560 -330 0 0 0.25 0.25 {}
 T {c0 (capm) on a, c1 (met3 bottom plate) on the switched node} -560 -300 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -180 0 0 {name=C0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -180 0 0 {name=C0 model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -500 -210 0 1 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -500 -150 0 1 {name=l2 sig_type=std_logic lab=sw0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -280 -180 0 0 {name=C1a model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -280 -180 0 0 {name=C1a model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -210 0 1 {name=l3 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -280 -150 0 1 {name=l4 sig_type=std_logic lab=sw1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -180 0 0 {name=C1b model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -180 0 0 {name=C1b model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -140 -210 0 1 {name=l5 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -140 -150 0 1 {name=l6 sig_type=std_logic lab=sw1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -180 0 0 {name=C2a model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -180 0 0 {name=C2a model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -210 0 1 {name=l7 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 80 -150 0 1 {name=l8 sig_type=std_logic lab=sw2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -180 0 0 {name=C2b model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -180 0 0 {name=C2b model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -210 0 1 {name=l9 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l10 sig_type=std_logic lab=sw2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -180 0 0 {name=C2c model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -180 0 0 {name=C2c model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -210 0 1 {name=l11 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 360 -150 0 1 {name=l12 sig_type=std_logic lab=sw2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -180 0 0 {name=C2d model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -180 0 0 {name=C2d model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -210 0 1 {name=l13 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 500 -150 0 1 {name=l14 sig_type=std_logic lab=sw2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -180 0 0 {name=C3a model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -180 0 0 {name=C3a model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -210 0 1 {name=l15 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 720 -150 0 1 {name=l16 sig_type=std_logic lab=sw3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -180 0 0 {name=C3b model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -180 0 0 {name=C3b model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 -210 0 1 {name=l17 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 860 -150 0 1 {name=l18 sig_type=std_logic lab=sw3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -180 0 0 {name=C3c model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -180 0 0 {name=C3c model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -210 0 1 {name=l19 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1000 -150 0 1 {name=l20 sig_type=std_logic lab=sw3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -180 0 0 {name=C3d model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -180 0 0 {name=C3d model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -210 0 1 {name=l21 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1140 -150 0 1 {name=l22 sig_type=std_logic lab=sw3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -180 0 0 {name=C3e model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -180 0 0 {name=C3e model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -210 0 1 {name=l23 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1280 -150 0 1 {name=l24 sig_type=std_logic lab=sw3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -180 0 0 {name=C3f model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -180 0 0 {name=C3f model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -210 0 1 {name=l25 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1420 -150 0 1 {name=l26 sig_type=std_logic lab=sw3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -180 0 0 {name=C3g model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -180 0 0 {name=C3g model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -210 0 1 {name=l27 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1560 -150 0 1 {name=l28 sig_type=std_logic lab=sw3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -180 0 0 {name=C3h model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -180 0 0 {name=C3h model=cap_mim_m3_1 W=5.28 L=5.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -210 0 1 {name=l29 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1700 -150 0 1 {name=l30 sig_type=std_logic lab=sw3}
 T {bit switches, active low} -560 0 0 0 0.25 0.25 {}

@@ -587,10 +587,9 @@ C {devices/lab_pin.sym} 2820 -690 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -720 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2780 -720 0 0 {name=l126 sig_type=std_logic lab=b}
 T {44 x MND1} 2950 -740 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 -540 0 0 {name=RZ1
-W=2
-L=6.8
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -540 0 0 {name=RZ1
+L=4.46
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2800 -570 0 1 {name=l127 sig_type=std_logic lab=c1}
@@ -601,10 +600,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -380 0 0 {name=CC1 model=cap_mim_m3_1 W=4
 C {devices/lab_pin.sym} 2800 -410 0 1 {name=l130 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 2800 -350 0 1 {name=l131 sig_type=std_logic lab=out}
 T {3.8 pF, GBW 110 MHz; bottom plate on out} 2900 -400 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 -200 0 0 {name=RZ2
-W=2
-L=6.8
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -200 0 0 {name=RZ2
+L=4.46
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2800 -230 0 1 {name=l132 sig_type=std_logic lab=c2}
@@ -615,137 +613,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -40 0 0 {name=CC2 model=cap_mim_m3_1 W=43
 C {devices/lab_pin.sym} 2800 -70 0 1 {name=l135 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 2800 -10 0 1 {name=l136 sig_type=std_logic lab=out}
 T {matches CC1} 2900 -60 0 0 0.18 0.18 {}
-T {Wire loads} 2740 160 0 0 0.35 0.35 {}
-C {devices/capa.sym} 2800 260 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 230 0 1 {name=l137 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2800 290 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2900 260 0 0 {name=Cw2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2900 230 0 1 {name=l139 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 2900 290 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3000 260 0 0 {name=Cw3
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3000 230 0 1 {name=l141 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 3000 290 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3100 260 0 0 {name=Cw4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3100 230 0 1 {name=l143 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 3100 290 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3200 260 0 0 {name=Cw5
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3200 230 0 1 {name=l145 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 3200 290 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3300 260 0 0 {name=Cw6
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3300 230 0 1 {name=l147 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 3300 290 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3400 260 0 0 {name=Cw7
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3400 230 0 1 {name=l149 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 3400 290 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3500 260 0 0 {name=Cw8
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3500 230 0 1 {name=l151 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 3500 290 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3600 260 0 0 {name=Cw9
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3600 230 0 1 {name=l153 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 3600 290 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3700 260 0 0 {name=Cw10
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3700 230 0 1 {name=l155 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 3700 290 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 400 0 0 {name=Cw11
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 370 0 1 {name=l157 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 2800 430 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2900 400 0 0 {name=Cw12
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2900 370 0 1 {name=l159 sig_type=std_logic lab=vga}
-C {devices/lab_pin.sym} 2900 430 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3000 400 0 0 {name=Cw13
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3000 370 0 1 {name=l161 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 3000 430 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3100 400 0 0 {name=Cw14
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3100 370 0 1 {name=l163 sig_type=std_logic lab=pa1}
-C {devices/lab_pin.sym} 3100 430 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3200 400 0 0 {name=Cw15
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3200 370 0 1 {name=l165 sig_type=std_logic lab=na1}
-C {devices/lab_pin.sym} 3200 430 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3300 400 0 0 {name=Cw16
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3300 370 0 1 {name=l167 sig_type=std_logic lab=pr}
-C {devices/lab_pin.sym} 3300 430 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3400 400 0 0 {name=Cw17
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3400 370 0 1 {name=l169 sig_type=std_logic lab=pc1}
-C {devices/lab_pin.sym} 3400 430 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3500 400 0 0 {name=Cw18
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3500 370 0 1 {name=l171 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 3500 430 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3600 400 0 0 {name=Cw19
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3600 370 0 1 {name=l173 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 3600 430 0 1 {name=l174 sig_type=std_logic lab=vss}

@@ -1,0 +1,675 @@
+# TIA cell: Miller OTA, gain ladder with its switches, and Cf, from the kit's PCells
+set unit_length 32.0
+
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+load tia
+catch {cellname delete (UNNAMED)}
+snap internal
+set devices 0
+
+# Geometry in um, on the 5 nm grid
+
+proc r {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [r [expr {min($x0, $x1)}]]um [r [expr {min($y0, $y1)}]]um \
+        [r [expr {max($x0, $x1)}]]um [r [expr {max($y0, $y1)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x0 x1 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y0 y1 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
+}
+
+# Via stack, metal lo to metal hi
+proc stack {x y lo hi} {
+    set pads {1 0.32 2 0.5 3 0.5 4 0.5}
+    set cuts {1 0.26 2 0.28 3 0.32}
+    for {set k $lo} {$k <= $hi} {incr k} {square m$k $x $y [dict get $pads $k]}
+    for {set k $lo} {$k < $hi} {incr k} {square via$k $x $y [dict get $cuts $k]}
+}
+
+proc tag {net layer x y} {
+    box values [r $x]um [r $y]um [r $x]um [r $y]um
+    label $net c $layer
+}
+
+proc port_tag {net layer x y index} {
+    tag $net $layer $x $y
+    port make $index
+}
+
+# Device placement
+
+# Generate each PCell away from the others: Magic refuses to place a copy on an identical one.
+proc device {name cell args} {
+    incr ::devices
+    box values 0 [expr {-4000 * $::devices}]um 0 [expr {-4000 * $::devices}]um
+    magic::gencell sky130::$cell $name {*}$args
+}
+
+proc bounds {name} {
+    select cell $name
+    set b [lmap v [box values] {expr {$v / 200.0}}]
+    select clear
+    return $b
+}
+
+proc place {name x y} {
+    lassign [bounds $name] x0 y0
+    select cell $name
+    set dx [expr {$x - $x0}]
+    set dy [expr {$y - $y0}]
+    if {abs($dx) > 0.001} {move [expr {$dx > 0 ? "e" : "w"}] [r [expr {abs($dx)}]]um}
+    if {abs($dy) > 0.001} {move [expr {$dy > 0 ? "n" : "s"}] [r [expr {abs($dy)}]]um}
+    select clear
+}
+
+proc size {name} {
+    lassign [bounds $name] x0 y0 x1 y1
+    list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+}
+
+# MOSFET geometry
+
+# Contact stripes repeat every l + 0.29 um, as the PCell draws them, and every 0.48 um
+# below its 0.185 um least effective length.
+
+proc mos {name model w l nf args} {
+    device $name sky130_fd_pr__$model w $w l $l nf $nf {*}$args
+    set ::mos($name) [dict create w $w l $l nf $nf gate [expr {[string match p* $model] ? 0.32 : 0.275}]]
+}
+
+proc geometry {name} {
+    set g $::mos($name)
+    lassign [bounds $name] x0 y0 x1 y1
+    dict set g x0 $x0
+    dict set g x1 $x1
+    dict set g cx [expr {($x0 + $x1) / 2.0}]
+    dict set g cy [expr {($y0 + $y1) / 2.0}]
+    set l [dict get $g l]
+    set nf [dict get $g nf]
+    dict set g pitch [expr {$nf > 1 && $l < 0.185 ? 0.48 : $l + 0.29}]
+    dict set g pad [expr {max($l - 0.16, 0.17) + 0.12}]
+    dict set g split [expr {$nf > 1 && $l < 0.26}]
+    return $g
+}
+
+proc stripe {g j} {
+    dict with g {expr {$cx + ($j - $nf / 2.0) * $pitch}}
+}
+
+proc finger {g i} {
+    dict with g {expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}}
+}
+
+proc pad_y {g side} {
+    dict with g {expr {$side eq "top" ? $cy + $w / 2.0 + $gate : $cy - $w / 2.0 - $gate}}
+}
+
+# Below l = 0.26 um the PCell contacts alternate fingers at the top and the bottom.
+proc contacted {g side} {
+    set found {}
+    for {set i 0} {$i < [dict get $g nf]} {incr i} {
+        if {![dict get $g split] || ($i % 2 == 1) == ($side eq "top")} {lappend found $i}
+    }
+    return $found
+}
+
+# Gate bar
+proc gate_bar {g side x} {
+    set fingers [contacted $g $side]
+    set h [expr {[dict get $g pad] / 2.0}]
+    set left [expr {min([finger $g [lindex $fingers 0]] - $h, $x)}]
+    set right [expr {max([finger $g [lindex $fingers end]] + $h, $x)}]
+    set y [pad_y $g $side]
+    rect m1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+    return $y
+}
+
+proc every {first last {step 2}} {
+    set found {}
+    for {set j $first} {$j <= $last} {incr j $step} {lappend found $j}
+    return $found
+}
+
+# Source or drain strap
+proc strap {g stripes y {width 0.4}} {
+    set xs [lmap j $stripes {stripe $g $j}]
+    foreach x $xs {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        square via1 $x $y 0.26
+    }
+    rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $width / 2.0}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $width / 2.0}]
+}
+
+# Drop to a channel track or a rail
+proc drop {net row x y} {
+    stack $x $y 2 3
+    lappend ::drops [list $net $row $x $y]
+}
+
+# OTA transistor wiring
+proc wire_mos {name row source gate drain {sx 0} {dx 1} {gside left}} {
+    set g [geometry $name]
+    set w [dict get $g w]
+    set nf [dict get $g nf]
+    set side [expr {$row eq "n" ? "top" : "bottom"}]
+    set gx [expr {$gside eq "left" ? [stripe $g 0] - 0.8 : [stripe $g $nf] + 0.8}]
+    set gy [gate_bar $g $side $gx]
+    stack $gx $gy 1 2
+    drop $gate $row $gx $gy
+    set cy [dict get $g cy]
+    set offset [expr {$w < 1.2 ? 0.0 : $w / 4.0}]
+    set ys [expr {$row eq "n" ? $cy - $offset : $cy + $offset}]
+    set yd [expr {$row eq "n" ? $cy + $offset : $cy - $offset}]
+    strap $g [every 0 $nf] $ys
+    strap $g [every 1 $nf] $yd
+    drop $source $row [stripe $g $sx] $ys
+    drop $drain $row [stripe $g $dx] $yd
+    return $g
+}
+
+# Input pair
+
+# Fingers 2u and 2u+1 form unit u, and each 16-finger block runs ABBABAAB by units
+# (A: XM1 on inn and d1, B: XM2 on vmid_tia and d2), so both centroids meet in every
+# block and each block ends on one finger of each. Four blocks, each in its own tap
+# ring, keep every diffusion within the 15 um latch-up reach of a tap.
+set units {a b b a b a a b}
+mos pair_dummy_left nfet_01v8_lvt 50 1 2 viagb 100
+place pair_dummy_left 0.0 0.0
+set x [lindex [bounds pair_dummy_left] 2]
+for {set b 0} {$b < 4} {incr b} {
+    mos pair$b nfet_01v8_lvt 50 1 16 viagb 100
+    place pair$b $x 0.0
+    set x [lindex [bounds pair$b] 2]
+}
+mos pair_dummy_right nfet_01v8_lvt 50 1 2 viagb 100
+place pair_dummy_right $x 0.0
+set pair_end [lindex [bounds pair_dummy_right] 2]
+
+# Gate bars: inn at the top, vmid_tia at the bottom
+set first [geometry pair0]
+set last [geometry pair3]
+set cy [dict get $first cy]
+set top [pad_y $first top]
+set bottom [pad_y $first bottom]
+for {set b 0} {$b < 4} {incr b} {
+    set g [geometry pair$b]
+    for {set f 0} {$f < 16} {incr f} {
+        set y [expr {[lindex $units [expr {$f / 2}]] eq "a" ? $top : $bottom}]
+        rect m1 [expr {[finger $g $f] - 0.16}] [expr {$y - 0.13}] [expr {[finger $g $f] + 0.16}] [expr {$y + 0.13}]
+        square via1 [finger $g $f] $y 0.26
+    }
+}
+hwire m2 $top [finger $first 0] [finger $last 15]
+hwire m2 $bottom [finger $first 0] [finger $last 15]
+
+# Tail, d1 and d2 straps
+foreach {net offset stripes} [list \
+        tail 16 [every 0 16] tail -16 [every 0 16] d1 6 {1 7 11 13} d2 -6 {3 5 9 15}] {
+    for {set b 0} {$b < 4} {incr b} {strap [geometry pair$b] $stripes [expr {$cy + $offset}] 1.0}
+    hwire m2 [expr {$cy + $offset}] [stripe $first 0] [stripe $last 16] 1.0
+}
+foreach b {1 2} {
+    set g [geometry pair$b]
+    stack [stripe $g 8] [expr {$cy + 16}] 2 3
+    drop tail n [stripe $g 8] [expr {$cy - 16}]
+    drop d1 n [stripe $g 11] [expr {$cy + 6}]
+    drop d2 n [stripe $g 5] [expr {$cy - 6}]
+    drop inn n [stripe $g 2] $top
+    drop vmid_tia n [stripe $g 14] $bottom
+}
+
+# Dummies on vss
+foreach dummy {pair_dummy_left pair_dummy_right} {
+    set d [geometry $dummy]
+    set y [gate_bar $d top [finger $d 0]]
+    set x [finger $d 0]
+    stack $x $y 1 2
+    vwire m2 $x $y [dict get $d cy]
+    strap $d {0 1 2} [dict get $d cy]
+    drop vss n [stripe $d 0] [dict get $d cy]
+}
+
+# Nfet row: name model w l nf, source gate drain, drop stripes, gate side
+set nrow {
+    {XM0_1 nfet_01v8 50 2 8 vss ib tail 0 1 left}
+    {XM0_2 nfet_01v8 50 2 8 vss ib tail 0 1 left}
+    {XM0_3 nfet_01v8 50 2 8 vss ib tail 0 1 left}
+    {XMB0 nfet_01v8 20 2 1 vss ib ib 0 1 left}
+    {XMB1 nfet_01v8 20 2 1 vss ib vbp 0 1 left}
+    {XMSC nfet_01v8 20 2 1 vss ib vcp 0 1 left}
+    {XMSA nfet_01v8 20 2 1 vss ib vga 0 1 left}
+    {XMCN nfet_01v8_lvt 0.5 0.7 1 vss vcn vcn 0 1 left}
+    {XM9 nfet_01v8_lvt 25 0.5 1 y1 vcn x 0 1 left}
+    {XM7 nfet_01v8_lvt 25 1 2 vss x y1 0 1 left}
+    {XM10 nfet_01v8_lvt 25 0.5 1 y2 vcn b 0 1 left}
+    {XM8 nfet_01v8_lvt 25 1 2 vss x y2 0 1 left}
+    {XMND1 nfet_01v8_lvt 10 0.5 1 vss na1 na1 0 1 left}
+    {XMND2 nfet_01v8_lvt 1.6 0.5 2 na1 vgb vgb 2 1 left}
+    {XMB nfet_01v8_lvt 1.6 0.5 5 b vgb a 0 3 left}
+    {XMN nfet_01v8_lvt 10 0.5 44 vss b out 0 1 left}
+}
+set x $pair_end
+foreach item $nrow {
+    lassign $item name model w l nf source gate drain sx dx gside
+    mos $name $model $w $l $nf viagb 100
+    place $name $x 0.0
+    wire_mos $name n $source $gate $drain $sx $dx $gside
+    set x [lindex [bounds $name] 2]
+}
+set nrow_end $x
+
+# Pfet row, as the nfet row; the last field gives a well of its own (bulk on source)
+set prow {
+    {XM3_1 pfet_01v8 50 2 7 vdd vbp d1 0 1 left 0}
+    {XM3_2 pfet_01v8 50 2 7 vdd vbp d1 0 1 left 0}
+    {XM5 pfet_01v8_lvt 25 1 8 d1 vcp x 0 1 left 0}
+    {XM6 pfet_01v8_lvt 25 1 8 d2 vcp a 0 1 left 0}
+    {XM4_1 pfet_01v8 50 2 7 vdd vbp d2 0 1 left 0}
+    {XM4_2 pfet_01v8 50 2 7 vdd vbp d2 0 1 left 0}
+    {XMP0 pfet_01v8 20 2 1 vdd vbp pr 0 1 left 0}
+    {XMPR pfet_01v8_lvt 40 1 1 pr vcp vbp 0 1 left 0}
+    {XMCP pfet_01v8_lvt 40 1 1 pc1 vcp vcp 0 1 left 0}
+    {XMCP2 pfet_01v8_lvt 4.5 2 1 vdd vcp pc1 0 1 left 0}
+    {XMSN pfet_01v8 20 2 1 vdd vbp vcn 0 1 left 0}
+    {XMSB pfet_01v8 20 2 1 vdd vbp vgb 0 1 left 0}
+    {XMPD1 pfet_01v8_lvt 6 1 1 vdd pa1 pa1 0 1 left 0}
+    {XMPD2 pfet_01v8_lvt 40 0.5 2 pa1 vga vga 0 1 right 1}
+    {XMA pfet_01v8_lvt 40 0.5 5 a vga b 2 3 right 1}
+    {XMP pfet_01v8_lvt 6 1 44 vdd a out 0 1 left 0}
+}
+set prow_height 0
+foreach item $prow {
+    lassign $item name model w l nf
+    if {[lindex $item end]} {
+        mos $name $model $w $l $nf viagl 100
+    } else {
+        mos $name $model $w $l $nf viagt 100
+    }
+    set prow_height [expr {max($prow_height, [lindex [size $name] 1])}]
+}
+
+# Channel tracks, the nfet row's below the pfet row's
+set ntracks {vmid_tia inn tail d1 d2 ib vbp vcp vga vcn x y1 y2 b a vgb na1 out}
+set ptracks {d1 d2 x a vbp vcp pr pc1 vcn vgb vga pa1 b out}
+set left_links {d1 d2 vbp vcp vcn x}
+set right_links {vga vgb a b out}
+
+set nrow_top [lindex [bounds pair0] 3]
+foreach item $nrow {set nrow_top [expr {max($nrow_top, [lindex [bounds [lindex $item 0]] 3])}]}
+set y [expr {$nrow_top + 1.2}]
+foreach net $ntracks {
+    set track(n,$net) $y
+    set y [expr {$y + 0.8}]
+}
+set y [expr {$y + 0.4}]
+foreach net $ptracks {
+    set track(p,$net) $y
+    set y [expr {$y + 0.8}]
+}
+set prow_bottom [expr {$y + 0.8}]
+set prow_top [expr {$prow_bottom + $prow_height}]
+
+set x 0.0
+foreach item $prow {
+    lassign $item name model w l nf source gate drain sx dx gside own_well
+    if {$own_well} {set x [expr {$x + 1.5}]}
+    set height [lindex [size $name] 1]
+    place $name $x [expr {$prow_top - $height}]
+    set g [wire_mos $name p $source $gate $drain $sx $dx $gside]
+    if {$own_well} {
+        set ring [expr {[dict get $g x0] + 0.265}]
+        hwire m1 [dict get $g cy] $ring [stripe $g 0] 0.3
+        set x [expr {[lindex [bounds $name] 2] + 1.5}]
+    } else {
+        set x [lindex [bounds $name] 2]
+    }
+}
+set prow_end $x
+
+set ota_x0 0.0
+set ota_x1 [expr {max($nrow_end, $prow_end)}]
+set link_x(inn) [expr {$ota_x0 - 1.5 - 0.9 * [llength $left_links]}]
+foreach net $left_links {set link_x($net) [expr {$ota_x0 - 1.5 - 0.9 * [lsearch $left_links $net]}]}
+foreach net $right_links {set link_x($net) [expr {$ota_x1 + 1.5 + 0.9 * [lsearch $right_links $net]}]}
+
+# Supply rails
+
+# Keep the metal1 out of the gaps: the rings there belong to wells on other nets.
+proc rail {x0 x1 m1_y0 m1_y1 m3_y0 m3_y1 via_y {gaps {}}} {
+    rect m3 $x0 $m3_y0 $x1 $m3_y1
+    set pieces [list $x0]
+    foreach gap $gaps {lappend pieces {*}$gap}
+    lappend pieces $x1
+    foreach {a b} $pieces {
+        rect m1 $a $m1_y0 $b $m1_y1
+        for {set x [expr {$a + 1.0}]} {$x < $b - 0.5} {set x [expr {$x + 8.0}]} {stack $x $via_y 1 3}
+    }
+}
+set vss_y -1.1
+set vdd_y [expr {$prow_top + 1.1}]
+
+# Drops to tracks and rails
+foreach item $drops {
+    lassign $item net row x y
+    if {$net eq "vss"} {
+        vwire m3 $x $y $vss_y
+    } elseif {$net eq "vdd"} {
+        vwire m3 $x $y $vdd_y
+    } else {
+        set ty $track($row,$net)
+        vwire m3 $x $y $ty
+        stack $x $ty 2 3
+        lappend reach($row,$net) $x
+    }
+}
+
+# Links between a net's two tracks
+foreach net [concat $left_links $right_links] {
+    set x $link_x($net)
+    vwire m3 $x $track(n,$net) $track(p,$net)
+    stack $x $track(n,$net) 2 3
+    stack $x $track(p,$net) 2 3
+    lappend reach(n,$net) $x
+    lappend reach(p,$net) $x
+}
+
+# Gain ladder
+
+# One row of 72 units in one guard ring: two dummies at each end, and the 68 units
+# mirrored about the centre so that every branch has its centroid there; the base's
+# fifth unit and branch 5's unit share the two centre places. Letters name the branch,
+# B the base.
+set half {0 0 0 0 1 1 0 0 0 0 2 2 1 1 0 0 0 0 B 3 3 1 1 0 0 0 0 2 2 1 1 4 B 5}
+set order [concat $half [lreplace [lreverse $half] 0 0 B]]
+
+set ladder_x0 0.0
+set inn_top_y -5.0
+set switch_top [expr {$inn_top_y - 1.3}]
+set spine_vss [expr {$ladder_x0 - 2.0}]
+set spine_inn $link_x(inn)
+
+device ladder sky130_fd_pr__res_high_po_1p41 l $unit_length nx 72 guard 1 viagl 100 viagr 100
+lassign [size ladder] ladder_width ladder_height
+
+# Switches
+foreach k {0 1 2 3 4 5} {
+    mos MS$k nfet_01v8_lvt 4 0.15 [expr {1 << $k}] [expr {$k == 5 ? "viagb" : "viagt"}] 100
+}
+set switch_height [lindex [size MS0] 1]
+set fb_y [expr {$switch_top - $switch_height - 1.0}]
+foreach k {3 2 1 0} {set link_y(top,$k) [expr {$fb_y - 0.8 * (4 - $k)}]}
+set ladder_top [expr {$link_y(top,0) - 1.0}]
+place ladder $ladder_x0 [expr {$ladder_top - $ladder_height}]
+set ladder_bottom [expr {$ladder_top - $ladder_height}]
+set link_y(bottom,4) [expr {$ladder_bottom - 1.0}]
+set inn_bottom_y [expr {$link_y(bottom,4) - 1.0}]
+
+lassign [bounds ladder] x0 y0 x1 y1
+set ladder_cx [expr {($x0 + $x1) / 2.0}]
+set ladder_cy [expr {($y0 + $y1) / 2.0}]
+set body [expr {($unit_length - 0.16) / 2.0}]
+proc column {i} {expr {$::ladder_cx + ($i - 35.5) * 1.89}}
+proc pad_edge {side} {expr {$side eq "top" ? $::ladder_cy + $::body + 2.13 : $::ladder_cy - $::body - 2.13}}
+
+# Unit contacts
+proc bridge {i j side} {
+    set inner [expr {$side eq "top" ? $::ladder_cy + $::body + 0.03 : $::ladder_cy - $::body - 0.03}]
+    rect m1 [expr {[column $i] - 0.655}] $inner [expr {[column $j] + 0.655}] [pad_edge $side]
+}
+proc stub {i side y} {
+    set x [column $i]
+    vwire m1 $x [expr {[pad_edge $side] + ($side eq "top" ? -0.3 : 0.3)}] $y 0.6
+    return $x
+}
+proc to_track {i side y} {
+    set x [stub $i $side $y]
+    stack $x $y 1 2
+    return $x
+}
+
+# Dummies to the vss ring
+foreach side {top bottom} {
+    bridge 0 1 $side
+    bridge 70 71 $side
+    set inward [expr {$side eq "top" ? -1.0 : 1.0}]
+    set ya [expr {[pad_edge $side] + 0.5 * $inward}]
+    set yb [expr {[pad_edge $side] + 1.0 * $inward}]
+    rect m1 [expr {$x0 + 0.15}] $ya [column 0] $yb
+    rect m1 [column 71] $ya [expr {$x1 - 0.15}] $yb
+}
+rect m1 $spine_vss [expr {$ladder_cy - 1.0}] [expr {$x0 + 0.38}] [expr {$ladder_cy + 1.0}]
+
+# Base units, then each branch in series from fb
+set fb_reach {}
+set inn_bottom_reach {}
+foreach k {0 1 2 3 4 5} {set runs($k) {}}
+set previous ""
+for {set p 1} {$p <= 68} {incr p} {
+    set group [lindex $order [expr {$p - 1}]]
+    if {$group eq "B"} {
+        lappend fb_reach [to_track [expr {$p + 1}] top $fb_y]
+        lappend inn_bottom_reach [to_track [expr {$p + 1}] bottom $inn_bottom_y]
+        set previous ""
+        continue
+    }
+    if {$group eq $previous} {
+        lset runs($group) end [concat [lindex $runs($group) end] [expr {$p + 1}]]
+    } else {
+        lappend runs($group) [expr {$p + 1}]
+    }
+    set previous $group
+}
+foreach k {0 1 2 3 4 5} {
+    set side top
+    set last ""
+    set count 0
+    foreach run $runs($k) {
+        set entry [lindex $run 0]
+        if {$last eq ""} {
+            lappend fb_reach [to_track $entry top $fb_y]
+        } else {
+            set y $link_y($side,$k)
+            set x [to_track $last $side $y]
+            hwire m2 $y $x [to_track $entry $side $y]
+            tag n${k}_$count m2 [expr {$x + 0.6}] $y
+        }
+        foreach i [lrange $run 0 end-1] {
+            set side [expr {$side eq "top" ? "bottom" : "top"}]
+            bridge $i [expr {$i + 1}] $side
+            incr count
+            tag n${k}_$count m1 [expr {([column $i] + [column [expr {$i + 1}]]) / 2.0}] [expr {[pad_edge $side] + ($side eq "top" ? -1.0 : 1.0)}]
+        }
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+        set last [lindex $run end]
+        incr count
+    }
+    set chain_end($k) [list $last $side]
+}
+
+# Switch row, each switch over its branch's last unit
+proc switch_gate {g k} {
+    set gx [expr {[stripe $g [dict get $g nf]] + 0.8}]
+    set top [gate_bar $g top $gx]
+    set bottom [gate_bar $g bottom $gx]
+    stack $gx $top 1 2
+    stack $gx $bottom 1 2
+    vwire m2 $gx $top $bottom
+    port_tag g$k m2 $gx [dict get $g cy] [expr {13 - $k}]
+}
+set switch_right 0.0
+foreach k {0 1 2 3 4} {
+    lassign $chain_end($k) i
+    set x [column $i]
+    lassign [size MS$k] width height
+    place MS$k [expr {$x - $width / 2.0}] [expr {$switch_top - $height}]
+    set g [geometry MS$k]
+    set nf [dict get $g nf]
+    set cy [dict get $g cy]
+    strap $g [every 0 $nf] [expr {$cy + 1.0}]
+    strap $g [every 1 $nf] [expr {$cy - 1.0}]
+    set y [expr {[pad_y $g bottom] - 0.6}]
+    to_track $i top $y
+    vwire m2 $x $y [expr {$cy - 1.0}]
+    tag sw$k m2 $x [expr {($y + $cy - 1.0) / 2.0}]
+    vwire m2 [stripe $g 0] [expr {$cy + 1.0}] $inn_top_y
+    switch_gate $g $k
+    set switch_right [expr {max($switch_right, [dict get $g x1])}]
+}
+rect m1 $spine_vss [expr {$switch_top - 0.38}] $switch_right [expr {$switch_top + 0.3}]
+
+# MS5 below the bottom channel
+lassign $chain_end(5) i
+set x [column $i]
+lassign [size MS5] width height
+set ms5_top [expr {$inn_bottom_y - 1.3}]
+place MS5 [expr {$x - $width / 2.0}] [expr {$ms5_top - $height}]
+set g [geometry MS5]
+set cy [dict get $g cy]
+strap $g [every 1 32] [expr {$cy + 1.0}]
+strap $g [every 0 32] [expr {$cy - 1.0}]
+set y [expr {[pad_y $g top] + 0.6}]
+to_track $i bottom $y
+vwire m2 $x $y [expr {$cy + 1.0}]
+tag sw5 m2 $x [expr {($y + $cy + 1.0) / 2.0}]
+set sx [stripe $g 0]
+stack $sx [expr {$cy - 1.0}] 2 3
+vwire m3 $sx [expr {$cy - 1.0}] $inn_bottom_y
+stack $sx $inn_bottom_y 2 3
+lappend inn_bottom_reach $sx
+switch_gate $g 5
+set ms5_bottom [expr {$ms5_top - $height}]
+rect m1 $spine_vss [expr {$ms5_bottom - 0.3}] [dict get $g x1] [expr {$ms5_bottom + 0.38}]
+
+# Cf, 4 x 4
+
+# The array comes with its columns joined. Its units sit 1.2 um apart, so the pitch
+# follows from its size.
+device cf sky130_fd_pr__cap_mim_m3_1 w 27.5 l 27.5 nx 4 ny 4 tconnect 1 bconnect 1
+lassign [size cf] cf_width cf_height
+set cf_x0 [expr {max($switch_right, $ladder_x0 + $ladder_width) + 8.0}]
+place cf $cf_x0 [expr {$vss_y - 2.9 - $cf_height}]
+lassign [bounds cf] x0 y0 x1 y1
+set pitch [expr {($cf_width + 1.2) / 4.0}]
+set tops {}
+set bottoms {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend tops [expr {$x0 + 0.2 + 27.5 / 2.0 + $k * $pitch}]
+    lappend bottoms [expr {$x0 + $pitch - 1.46 + $k * $pitch}]
+    vwire m4 [lindex $tops end] [expr {$y1 - 0.3}] [expr {$y1 + 1.8}] 0.52
+    rect m3 [expr {[lindex $bottoms end] - 0.25}] [expr {$y1 - 0.9}] [expr {[lindex $bottoms end] + 0.25}] [expr {$y1 + 0.8}]
+}
+set cf_fb_x [expr {$x0 - 2.0}]
+set cf_inn_x [expr {$x0 - 4.0}]
+hwire m3 [expr {$y1 + 0.8}] $cf_fb_x [lindex $bottoms end] 0.5
+hwire m4 [expr {$y1 + 1.8}] $cf_inn_x [lindex $tops end] 0.6
+vwire m3 $cf_fb_x [expr {$y1 + 0.8}] $fb_y
+stack $cf_fb_x $fb_y 2 3
+lappend fb_reach $cf_fb_x
+vwire m4 $cf_inn_x [expr {$y1 + 1.8}] $inn_top_y
+stack $cf_inn_x $inn_top_y 2 4
+
+# Ladder buses, vss and inn spines
+set fb_reach [lsort -real $fb_reach]
+hwire m2 $fb_y [expr {[lindex $fb_reach 0] - 1.0}] [lindex $fb_reach end]
+hwire m2 $inn_top_y $spine_inn $cf_inn_x 0.6
+set inn_bottom_reach [lsort -real $inn_bottom_reach]
+hwire m2 $inn_bottom_y $spine_inn [lindex $inn_bottom_reach end] 0.6
+stack $spine_inn $inn_bottom_y 2 4
+vwire m1 $spine_vss [expr {$ms5_bottom - 0.3}] 0.0 1.5
+lappend reach(n,inn) $spine_inn
+vwire m4 $spine_inn $inn_bottom_y $track(n,inn) 1.0
+stack $spine_inn $track(n,inn) 2 4
+stack $spine_inn $inn_top_y 2 4
+
+# Nulling resistors and Miller capacitors
+device rz sky130_fd_pr__res_high_po_1p41 l 4.46 nx 2 guard 1 viagl 100
+set rz_x0 [expr {$link_x([lindex $right_links end]) + 1.5}]
+place rz $rz_x0 0.0
+lassign [bounds rz] x0 y0 x1 y1
+set rz_x1 $x1
+set cy [expr {($y0 + $y1) / 2.0}]
+set rz_pad [expr {(4.46 - 0.16) / 2.0 + 2.13}]
+foreach {net column} {a -1 b 1} {
+    set x [expr {($x0 + $x1) / 2.0 + 0.945 * $column}]
+    vwire m1 $x [expr {$cy + $rz_pad - 0.3}] $track(n,$net) 0.6
+    stack $x $track(n,$net) 1 2
+    lappend reach(n,$net) $x
+    set rz_bottom($net) [list $x [expr {$cy - $rz_pad + 1.05}]]
+}
+
+device cc2 sky130_fd_pr__cap_mim_m3_1 w 43.6 l 43.6 wmax 50 lmax 50
+device cc1 sky130_fd_pr__cap_mim_m3_1 w 43.6 l 43.6 wmax 50 lmax 50
+set out_x [expr {$rz_x1 + 1.5}]
+set cc_x0 [expr {$rz_x1 + 3.0}]
+place cc2 $cc_x0 0.0
+place cc1 $cc_x0 [expr {[lindex [bounds cc2] 3] + 3.0}]
+foreach cap {cc1 cc2} {
+    lassign [bounds $cap] x0 y0 x1 y1
+    set middle($cap) [expr {($y0 + $y1) / 2.0}]
+    rect m3 $out_x [expr {$middle($cap) - 2.0}] [expr {$x0 + 0.1}] [expr {$middle($cap) + 2.0}]
+}
+vwire m3 $out_x $middle(cc2) $middle(cc1)
+stack $out_x $track(n,out) 2 3
+lappend reach(n,out) $out_x
+
+# Top plates to the nulling resistors
+lassign $rz_bottom(b) x y
+stack $x $y 1 4
+hwire m4 $y $x [expr {$cc_x0 + 3.0}] 0.6
+tag c2 m4 [expr {$x + 1.0}] $y
+lassign $rz_bottom(a) x y
+stack $x $y 1 4
+vwire m4 $x $y $middle(cc1) 0.6
+hwire m4 $middle(cc1) $x [expr {$cc_x0 + 3.0}] 0.6
+tag c1 m4 [expr {$x + 1.0}] $middle(cc1)
+
+# Tracks and rails
+foreach key [lsort [array names reach]] {
+    lassign [split $key ,] row net
+    set xs [lsort -real $reach($key)]
+    hwire m2 $track($row,$net) [expr {[lindex $xs 0] - 1.0}] [lindex $xs end]
+    set start($key) [expr {[lindex $xs 0] - 0.7}]
+    if {$net ni {ib vmid_tia inn out}} {tag $net m2 $start($key) $track($row,$net)}
+}
+
+# vss under the nfet row, vdd over the pfet row
+rail [expr {$spine_vss - 0.75}] [expr {$rz_x0 + 1.0}] -1.0 0.38 -2.2 0.0 -0.6
+set gaps {}
+foreach name {XMPD2 XMA} {
+    lassign [bounds $name] x0 y0 x1 y1
+    lappend gaps [list [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]]
+}
+rail [expr {$ota_x0 - 0.5}] [expr {$ota_x1 + 0.5}] [expr {$prow_top - 0.38}] [expr {$prow_top + 1.0}] $prow_top [expr {$prow_top + 2.2}] [expr {$prow_top + 0.6}] $gaps
+
+# Ports, in the schematic's order
+port_tag vdd m3 [expr {$ota_x0 - 0.2}] $vdd_y 1
+port_tag vss m3 [expr {$spine_vss - 0.45}] $vss_y 2
+set index 3
+foreach net {ib vmid_tia inn out} {
+    port_tag $net m2 $start(n,$net) $track(n,$net) $index
+    incr index
+}
+port_tag fb m2 [expr {[lindex $fb_reach 0] - 0.7}] $fb_y 7
+
+# Output
+select top cell
+writeall force
+gds write tia.gds
+quit -noprompt
