@@ -41,9 +41,10 @@ def main():
     args = parser.parse_args()
 
     report = ["Crossed corners", "===============", "",
-              f"Made by ``make crossed`` (benches/crossed.py) at {commit()}, on the schematics",
-              f"and the TIA as signoff/resmira.toml lists it. Benches: {', '.join(BENCHES)};",
-              "no mismatch samples. Each line is the sign-off command's own verdict on a row.", ""]
+              f"Made by ``make crossed`` (benches/crossed.py) at {commit()}, with the TIA",
+              "extracted as signoff/resmira.toml lists it and the other blocks as schematics.",
+              f"Benches: {', '.join(BENCHES)}; no mismatch samples. Each line is the sign-off",
+              "command's own output.", ""]
     failed = []
     for corner in crossed_corners():
         lines, rows, passed = run(corner, args.cores)
