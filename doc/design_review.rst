@@ -121,3 +121,97 @@ figures come from ``make test`` at commit da9eb7e, on the schematics.
      - Fit offset and slope over five cycles from 20 us on
      - tests/test_extract.py (offset and slope); each trim shot records its fit
        residual, 0.06% of the tones at tt
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as netlists and results, together with two cases from a
+second reading of the plan, and each case was checked against the kit's model cards.
+Unless a line says otherwise, figures come from ``make test`` on the tree of commit
+d6ac542, where every whole-chain row simulates the extracted TIA beside the schematics
+of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 8 24 22 25
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - The gain rested on two resistor films
+     - serious
+     - The kit's corners move res_high_po and res_generic_po together, but on silicon
+       they spread apart (res_generic_po 44.0 to 55.8 ohm/sq beside res_high_po's
+       12.5%). A part with res_high_po high and res_generic_po low needs about 1.39
+       times the nominal conductance, and the reverse about 0.69: a reach of 2.0
+       against the ladder's 1.39
+     - Rin moves to res_high_po_0p35, ten 20 kohm units in one array with Rfb's ten,
+       so the phase stage's gain is a ratio of one film
+     - gain row: 1249.1 to 1252.2 ohm at the six 25 C points; trim_coverage: 60
+       trims at ss, 1.62 V, every one with a spare code. The drift stretch row now
+       reads -2.72 and +4.45% (listed in signoff/pending)
+   * - 15
+     - Rin's capacitance to substrate took the bank's margin
+     - serious
+     - 200 kohm of 1 um res_generic_po is about 4,150 um2, near 0.9 pF to substrate,
+       and lagged about 1 degree at the slow corner; the first cut absorbed it by
+       cutting C0 to seven units, leaving ss at 105 C on phase code 1 and ff at 25 C
+       on code 15
+     - Rin in narrow res_high_po, whose model carries its own capacitance; C0 and the
+       bank unit resized together (finding 20)
+     - phase row: 5.703 to 5.737 degrees; the 30 samples at ss and 105 C solve phase
+       codes 0.98 to 1.11 and trim to code 1
+   * - 16
+     - Drawn resistors must use the kit's widths
+     - serious
+     - The ladder units and the TIA's nulling resistors were 2 um wide, and the
+       driver's and the amp's resistors 1 um; the PCell draws res_high_po at 0.35,
+       0.69, 1.41, 2.85 and 5.73 um only, and Magic extracts those names
+     - Ladder units, nulling resistors, the driver's three resistors and the amp's
+       nulling resistor are res_high_po_1p41; Rin and Rfb res_high_po_0p35
+     - lvs in signoff/tia.toml: 109 devices and 13 ports match
+   * - 17
+     - The stability bench kept its own copy of the top level
+     - minor
+     - A change to spice/resmira.spice would not reach benches/stability.sp
+     - resmira_core brings out every amplifier output and feedback return; resmira
+       joins them, and the stability bench probes the core
+     - chain, trim and stability all instantiate resmira_core; stability rows 62.4,
+       84.2 and 68.9 degrees at worst
+   * - 18
+     - PSRR is set by the amplifiers, and which one was not known
+     - minor
+     - 21.8 dB at 100 kHz against the stretch 40; vmid rejects the ripple by 51 to
+       57 dB
+     - benches/psrr_split.sp feeds every block apart: the TIA's own supply gives 20.0
+       to 20.4 dB, the phase stage 37 to 39 dB and the rest 46 dB or more. Work on it
+       waits until every part of the specification is built
+     - psrr_split (``signoff sim``, schematic TIA); psrr stretch row 19.8 dB (listed
+       in signoff/pending)
+   * - 19
+     - One film pushes the gain ladder off its slow end
+     - serious
+     - The first cut's trims used gain codes 14 to 49; one film adds about 4% at ss
+       and 3% at 105 C, which puts ss at 105 C near code 64
+     - Ladder unit res_high_po_1p41 x 32.0 um, nominal code 28, budgeted from trim
+       records at ff, 25 C and the worst sample at ss, 105 C. The review's code 22 left
+       ff at 25 C below code 0 (design notes)
+     - gain codes 2 at ff, 25 C (solved 1.94 and 2.23) to 61 at ss, 105 C (worst of
+       30, solved 61.30); trim_spare_25c: 2 codes at worst
+   * - 20
+     - The phase bank can't keep a spare code at both ends after the film change
+     - serious
+     - Without Rin's capacitance the need runs from about 10.4 to 25.2 of the first
+       cut's units, a ratio near 2.4
+     - The lag outside the bank was split by block; only the high-pass lead moves
+       enough to be worth cutting, and its corner stays near 2 kHz, so the unit and C0
+       were sized together: C0 of nine 5.28 um units. The bank stays 4-bit
+     - phase codes 1 at ss, 105 C (30 samples) to 13 at ff, 25 C; trim_coverage and
+       trim_spare_25c at least 1 and 2 spare codes
+
+Crossed corners (``make crossed``, runs/crossed.md) go past the locked ones, and their
+results are kept in doc/design_notes.rst.
