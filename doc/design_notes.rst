@@ -309,6 +309,49 @@ under each unit, about 1.09 pF between inn and fb (4.5% of Cf) and 170 fF on eac
 c1 and c2. It is left in, so the extracted TIA carries slightly more feedback and
 compensation capacitance than drawn.
 
+Crossed corners
+---------------
+
+``make crossed`` runs startup, stability, thd at 1.62 V and trim at four crossings of
+transistor, passive, supply and temperature extremes (benches/crossed.toml), with the
+extracted TIA, and writes runs/crossed.md. Every amplifier stays stable (54.8 degrees
+at worst, the TIA at ss with resistors and capacitors low), the bias starts within 10.3
+us and THD is -62.4 dBc at worst. The trim is where the crossings bite:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Crossing
+     - Trim at 25 C (codes gain, phase)
+     - Trim at the corner's own temperature
+   * - ss, 1.62 V, -40 C, R and C low
+     - 0, 14 and 0, 15 (solved gain -0.9 and -0.6, phase 15.0); 0 spare codes, so
+       trim_spare_25c is missed
+     - gain 1211 ohm at code 0, untrimmable; phase 5.52 degrees at code 15
+   * - ff, 1.62 V, 105 C, R and C high
+     - 52, 1 and 53, 1
+     - gain 62, phase code 0 at 5.412 degrees, on the window's edge
+   * - ff, 1.62 V, 105 C, R and C low
+     - 2, 13
+     - 10, 12
+   * - ss, 1.98 V, 105 C, R and C high
+     - 49, 2
+     - 59, 1
+
+ss with low resistors gives the least untrimmed gain (1071 ohm at 25 C, against 1086 at
+ff with low resistors, because the slower TIA loses more coil current), and ff with high
+resistors the most. Between them
+the gain at 25 C runs from code -0.9 (ss, R low) to 61.3 (the worst locked sample at
+ss, 105 C), which uses all of the ladder's 1.39 reach and leaves no centring with a
+spare code each way; at the corners' own temperatures the crossings need 1.43. The bank
+needs about 9.6 to 24.9 of its units (r of 2.6) over the crossings, against the 13
+units that a 4-bit bank spans with a spare code each way. A base of 4.5 units
+would give the ladder a reach of 1.44 with steps of 0.48 to 0.69%, so the gain end can
+be mended; the phase end can't within a 4-bit bank and the 0.3 degree window, because
+the step at the slow end would exceed 0.6 degrees. The miss is listed in
+signoff/pending as crossed.ss_cold_rclow.
+
 Supply rejection
 ----------------
 

@@ -23,56 +23,63 @@ and the production trim calibrates both.
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run signoff/resmira.toml`
-on the xschem schematics (no layout yet) at commit da9eb7e. Each row holds at every
-corner that it names (tt 1.8 V 27 C; ss_cold 1.62 V -40 C with resistors and
-capacitors high; ff_hot 1.98 V 105 C with them low), over the conditions and mismatch
-samples in the last column. Gain and phase are judged after trim at each point's own
-conditions.
+Every figure below comes from `make test` on the tree of commit d6ac542, which runs
+`signoff run` on signoff/resmira.toml and signoff/tia.toml. In every whole-chain row the
+TIA is its extracted layout (Magic, C only) and the other blocks are their xschem
+schematics with estimated wire loads; the tool's table calls such a mixed run "on the
+schematic". Each row holds at every corner that it names (tt 1.8 V 27 C; ss_cold 1.62 V
+-40 C with resistors and capacitors high; ff_hot 1.98 V 105 C with them low), over the
+conditions and mismatch samples in the last column. Gain and phase are judged after trim
+at each point's own conditions.
 
 | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| gain, ohm | 1243.75 to 1256.25 | 1252.6 | ss_cold, 25 C, 1.98 V | met, schematic | trim, 25 C, both supply ends |
-| phase, deg | 5.41 to 6.01 | 5.862 | ff_hot | met, schematic | trim |
-| flatness, dB | at most 0.5 | 0.160 | ff_hot | met, schematic | trim |
-| noise, uV rms | at most 180 | 142.2 | ff_hot | met, schematic | noise |
-| thd, dBc | at most -54 | -66.2 | ff_hot, 1.62 V | met, schematic | thd, 1.62 V |
-| trim_coverage, codes | at least 1 | 1 | ss_cold, 105 C, 1.62 V | met, schematic | trim, 30 samples at -40 C and 105 C |
-| supply, mA | at most 3.6 | 2.023 | tt | met, schematic | supply |
+| gain, ohm | 1243.75 to 1256.25 | 1252.2 (least 1249.1) | ss_cold, 25 C, 1.98 V | met, extracted TIA | trim, 25 C, both supply ends |
+| phase, deg | 5.41 to 6.01 | 5.737 (least 5.703) | tt | met, extracted TIA | trim |
+| flatness, dB | at most 0.5 | 0.196 | ff_hot | met, extracted TIA | trim |
+| noise, uV rms | at most 180 | 141.1 | ff_hot | met, extracted TIA | noise |
+| thd, dBc | at most -54 | -65.8 | ff_hot, 1.62 V | met, extracted TIA | thd, 1.62 V |
+| trim_coverage, codes | at least 1 | 1 | ss_cold, 105 C, 1.62 V | met, extracted TIA | trim, 30 samples at -40 C and 105 C |
+| supply, mA | at most 3.6 | 2.023 | tt | met, extracted TIA | supply |
 | model_agreement, % | -0.5 to 0.5 | none | | pending: no model yet | |
-| drift, % (stretch) | -2 to 2 | 1.73 | tt, 105 C | met, schematic | drift, -40 C and 105 C |
-| psrr, dB (stretch) | at least 40 | 21.8 | ff_hot | unmet, schematic; listed in signoff/pending | psrr |
-| offset, mV (stretch) | none | -10.0 to +8.5 | tt, mean and 3 sigma | measured, schematic | offset, 30 samples |
-| function_typical, ohm | 1212.5 to 1287.5 | 1249.4 | tt | met, schematic | chain |
-| function, ohm | 1050 to 1450 | 1143.9 | ff_hot | met, schematic | chain |
-| tia_stability, deg | at least 45 | 66.0 | ff_hot, code 63 | met, schematic | stability, codes 0, 34, 63 |
-| phase_stability, deg | at least 45 | 95.4 | ff_hot, bank code 0 | met, schematic | stability, codes 0, 7, 15 |
-| driver_stability, deg | at least 45 | 69.3 | ff_hot | met, schematic | stability |
-| startup, us | at most 50 | 10.4 | ss_cold | met, schematic | startup, 10 us ramp |
-| ladder_dnl, LSB | at most 0.5 | 0.20 | tt, sample 7 | met, schematic | ladder, 30 samples |
+| drift, % (stretch) | -2 to 2 | +4.45 (least -2.72) | tt, 105 C | unmet, extracted TIA; listed in signoff/pending | drift, -40 C and 105 C |
+| psrr, dB (stretch) | at least 40 | 19.8 | ff_hot | unmet, extracted TIA; listed in signoff/pending | psrr |
+| offset, mV (stretch) | none | not measured | | the bench named a node of the old top level; fixed at 97ffb28 | offset, 30 samples |
+| function_typical, ohm | 1212.5 to 1287.5 | 1245.1 | tt | met, extracted TIA | chain |
+| function, ohm | 1050 to 1450 | 1136.1 (greatest 1337.5) | ff_hot | met, extracted TIA | chain |
+| tia_stability, deg | at least 45 | 62.4 | ss_cold | met, extracted TIA | stability, codes 0, 34, 63 |
+| phase_stability, deg | at least 45 | 84.2 | ff_hot | met, extracted TIA | stability, codes 0, 7, 15 |
+| driver_stability, deg | at least 45 | 68.9 | ff_hot | met, extracted TIA | stability |
+| startup, us | at most 50 | 10.4 | ss_cold | met, extracted TIA | startup, 10 us ramp |
+| ladder_dnl, LSB | at most 0.5 | 0.246 | tt, sample 10 | met, extracted TIA | ladder, 30 samples |
+| trim_spare_25c, codes (own row) | at least 1 | 2 | ss_cold, 25 C | met, extracted TIA | trim, 25 C, both supply ends |
+| tia: tia_stability, deg | at least 45 | 57.7 | ff_hot, code 63 | met, extracted TIA alone | tia_loop, codes 0, 34, 63 |
 
-The verdict of that run is SIGNOFF OPEN: every row is met except model_agreement,
-which waits for the model. signoff/pending lists every open item, the parts not built
-yet among them (the TIA layout, the model, the datasheet and two planted faults).
+signoff/resmira.toml ends SIGNOFF OPEN: every binding row is met except
+model_agreement, which waits for the model. signoff/tia.toml ends SIGNOFF PASS: DRC
+clean in KLayout's deck and in Magic's full rules, LVS matched (109 devices, 13 ports),
+and its planted fault caught. signoff/pending lists every open item, the parts not
+built yet among them (the model, the datasheet and the second planted circuit fault).
 
-## Blocks
+The trims of that run use gain codes 2 (ff, 25 C) to 61 (ss, 105 C, worst of 30
+samples) and phase codes 1 (ss, 105 C) to 13 (ff, 25 C), so every trimmed point keeps a
+spare code each way. Crossed corners, outside CI, are in runs/crossed.md (`make crossed`);
+one of them, ss with resistors and capacitors low, runs out of both codes and is listed
+in signoff/pending.
 
-| Block | File | Ports |
-|---|---|---|
-| bias | xschem/bias.sch | vdd vss ib_tia ib_ph ib_drv |
-| vmid | xschem/vmid.sch | vdd vss vmid vmid_tia |
-| tia | xschem/tia.sch (tia_ota.sch, tia_ladder.sch) | vdd vss ib vmid_tia inn out fb g5 g4 g3 g2 g1 g0 |
-| amp | xschem/amp.sch | vdd vss ib inp inn out |
-| capbank | xschem/capbank.sch | a b vdd vss p3 p2 p1 p0 |
-| phase | spice/phase.spice | vdd vss ib vmid in out fb p3 p2 p1 p0 |
-| driver | spice/driver.spice | vdd vss ib vmid in drv fb out |
-| resmira | spice/resmira.spice | vdd vss iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 |
+## Layout
 
-The trim pins are static. g5..g0 are active high, and a high bit adds its branch's
-conductance to the ladder, so a higher gain code gives less gain. p3..p0 are active
-low, and a low bit switches its units onto the phase stage's virtual ground, so the
-phase code (units switched in) is 15 less the pin value. The nominal codes at the
-typical corner are gain 35 and phase 7 (benches/codes.spice).
+![TIA layout](doc/tia_layout.png)
+
+layout/tia.tcl draws the TIA cell (OTA, gain ladder and Cf, 305.5 x 254.9 um) from the
+kit's own PCells in Magic. The input pair is four 16-finger blocks in an ABBABAAB
+pattern by finger pairs, each with its own tap ring and a dummy at each end; the 68
+ladder units stand in one mirrored row with two dummies at each end and each switch over
+its branch; Cf is a 4 x 4 array of MIM units away from the pair. For simulation,
+layout/extract.tcl extracts the flattened cell with C only, and layout/merge.py joins
+each device's parallel fingers while keeping every node's junction area, which made
+each trim shot five times faster than one device a finger for the same loop margin
+within 0.02 degrees. The picture is written by layout/plot.py from build/layout/tia.gds.
 
 ## Trim
 
@@ -87,15 +94,17 @@ shot and a status. A phase code that saturates keeps the gain result and says so
 ## Using it
 
 ```
+make layout   # draws and extracts the TIA into build/layout
 make trim     # trims one simulated part at the typical corner and prints its record
 make test     # pytest, then signoff on every configuration in signoff/
+make crossed  # outside CI: crossed corners, recorded in runs/crossed.md
 ```
 
 The project needs `signoff`, the sign-off command installed on the chip machines,
-with ngspice 45, xschem 3.4.7 and the SKY130 kit under PDK_ROOT. Only a last line of
+with ngspice 45, xschem 3.4.7, Magic 8.3 and the SKY130 kit under PDK_ROOT. Only a last line of
 SIGNOFF PASS means signed off. Both targets make their own Python environment in
 build/venv from requirements.txt (numpy, scipy, pytest) and their own $HOME/.xschem.
-`make test` takes about 10 minutes on 8 cores.
+`make test` took 16 minutes on 8 cores.
 
 Design notes, with every attempt that missed a target, are in doc/design_notes.rst;
 the design review's findings and the runs that cover them are in doc/design_review.rst.
