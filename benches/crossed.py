@@ -24,14 +24,13 @@ def commit():
 
 
 def run(corner, cores):
-    """One corner's benches; the output lines and whether every row was met."""
+    """One corner's benches: the output lines, and whether every row was met."""
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", corner,
                "--samples", "0", "-j", str(cores), "--out", f"build/crossed/{corner}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = (done.stdout + done.stderr).splitlines()
-    rows = [match.groups() for line in lines if (match := ROW.match(line))]
-    passed = done.returncode == 0 and bool(rows) and all(verdict.startswith("met") for _, verdict in rows)
-    return lines, rows, passed
+    verdicts = [match[2] for line in lines if (match := ROW.match(line))]
+    return lines, done.returncode == 0 and bool(verdicts) and all(verdict.startswith("met") for verdict in verdicts)
 
 
 def main():
@@ -47,7 +46,7 @@ def main():
               "command's own output.", ""]
     failed = []
     for corner in crossed_corners():
-        lines, rows, passed = run(corner, args.cores)
+        lines, passed = run(corner, args.cores)
         report += [corner, "-" * len(corner), "", "::", ""]
         report += [f"   {line}" for line in lines if line.strip()] + [""]
         if not passed:
