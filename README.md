@@ -23,8 +23,8 @@ and the production trim calibrates both.
 
 ## Results
 
-Every figure below comes from `make test` on the tree of commit d6ac542, which runs
-`signoff run` on signoff/resmira.toml and signoff/tia.toml. In every whole-chain row the
+Every figure below comes from `make test`, run by .ci/run on a clean clone at commit
+eda5343, which runs `signoff run` on signoff/resmira.toml and signoff/tia.toml. In every whole-chain row the
 TIA is its extracted layout (Magic, C only) and the other blocks are their xschem
 schematics with estimated wire loads; the tool's table calls such a mixed run "on the
 schematic". Each row holds at every corner that it names (tt 1.8 V 27 C; ss_cold 1.62 V
@@ -44,7 +44,7 @@ at each point's own conditions.
 | model_agreement, % | -0.5 to 0.5 | none | | pending: no model yet | |
 | drift, % (stretch) | -2 to 2 | +4.45 (least -2.72) | tt, 105 C | unmet, extracted TIA; listed in signoff/pending | drift, -40 C and 105 C |
 | psrr, dB (stretch) | at least 40 | 19.8 | ff_hot | unmet, extracted TIA; listed in signoff/pending | psrr |
-| offset, mV (stretch) | none | not measured | | the bench named a node of the old top level; fixed at 97ffb28 | offset, 30 samples |
+| offset, mV (stretch) | none | -8.4 to +7.6 | tt, mean and 3 sigma | measured, extracted TIA | offset, 30 samples |
 | function_typical, ohm | 1212.5 to 1287.5 | 1245.1 | tt | met, extracted TIA | chain |
 | function, ohm | 1050 to 1450 | 1136.1 (greatest 1337.5) | ff_hot | met, extracted TIA | chain |
 | tia_stability, deg | at least 45 | 62.4 | ss_cold | met, extracted TIA | stability, codes 0, 34, 63 |
@@ -66,6 +66,28 @@ samples) and phase codes 1 (ss, 105 C) to 13 (ff, 25 C), so every trimmed point 
 spare code each way. Crossed corners, outside CI, are in runs/crossed.md (`make crossed`);
 one of them, ss with resistors and capacitors low, runs out of both codes and is listed
 in signoff/pending.
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| bias | xschem/bias.sch | vdd vss ib_tia ib_ph ib_drv |
+| vmid | xschem/vmid.sch | vdd vss vmid vmid_tia |
+| tia | xschem/tia.sch (tia_ota.sch, tia_ladder.sch), drawn by layout/tia.tcl | vdd vss ib vmid_tia inn out fb g5 g4 g3 g2 g1 g0 |
+| amp | xschem/amp.sch | vdd vss ib inp inn out |
+| capbank | xschem/capbank.sch | a b vdd vss p3 p2 p1 p0 |
+| phase | spice/phase.spice | vdd vss ib vmid in out fb p3 p2 p1 p0 |
+| driver | spice/driver.spice | vdd vss ib vmid in drv fb out |
+| resmira_core | spice/resmira.spice | vdd vss iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5..g0 p3..p0 |
+| resmira | spice/resmira.spice | vdd vss iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 |
+
+The trim pins are static. g5..g0 are active high, and a high bit adds its branch's
+conductance to the ladder, so a higher gain code gives less gain. p3..p0 are active
+low, and a low bit switches its units onto the phase stage's virtual ground, so the
+phase code (units switched in) is 15 less the pin value. The nominal codes at the
+typical corner are gain 28 and phase 6 (benches/codes.spice). resmira_core brings out
+each amplifier output and its feedback return, and resmira joins them, so the chain,
+the trim and the stability bench's probes all see one netlist.
 
 ## Layout
 
@@ -101,10 +123,10 @@ make crossed  # outside CI: crossed corners, recorded in runs/crossed.md
 ```
 
 The project needs `signoff`, the sign-off command installed on the chip machines,
-with ngspice 45, xschem 3.4.7, Magic 8.3 and the SKY130 kit under PDK_ROOT. Only a last line of
-SIGNOFF PASS means signed off. Both targets make their own Python environment in
+with ngspice 45, xschem 3.4.7, Magic 8.3 and the SKY130 kit under PDK_ROOT. Only a
+last line of SIGNOFF PASS means signed off. Both targets make their own Python environment in
 build/venv from requirements.txt (numpy, scipy, pytest) and their own $HOME/.xschem.
-`make test` took 16 minutes on 8 cores.
+`make test` took 19 minutes on 8 cores.
 
 Design notes, with every attempt that missed a target, are in doc/design_notes.rst;
 the design review's findings and the runs that cover them are in doc/design_review.rst.
