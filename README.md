@@ -24,10 +24,10 @@ and the production trim calibrates both.
 ## Results
 
 Every figure below comes from `make test`, run by .ci/run on a clean clone at commit
-eda5343, which runs `signoff run` on signoff/resmira.toml and signoff/tia.toml. In every whole-chain row the
-TIA is its extracted layout (Magic, C only) and the other blocks are their xschem
-schematics with estimated wire loads; the tool's table calls such a mixed run "on the
-schematic". Each row holds at every corner that it names (tt 1.8 V 27 C; ss_cold 1.62 V
+eda5343, which runs `signoff run` on signoff/resmira.toml and signoff/tia.toml. In
+every whole-chain row the TIA is its extracted layout (Magic, C only) and the other
+blocks are their xschem schematics with estimated wire loads; the tool's table calls
+such a mixed run "on the schematic". Each row holds at every corner that it names (tt 1.8 V 27 C; ss_cold 1.62 V
 -40 C with resistors and capacitors high; ff_hot 1.98 V 105 C with them low), over the
 conditions and mismatch samples in the last column. Gain and phase are judged after trim
 at each point's own conditions.
