@@ -1,5 +1,7 @@
 * tia_loop: the TIA alone, Tian probe between out and fb, bench coil in, phase stage input as load
 .include coil.spice
+.include codes.spice
+.include fixture.spice
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
@@ -36,20 +38,6 @@ xrin7 rin6 rin7 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
 xrin8 rin7 rin8 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
 xrin9 rin8 rin9 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
 xrin10 rin9 mid 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-
-* gain pins through 10 kohm, set per code below
-vg5 g5s 0 0
-vg4 g4s 0 0
-vg3 g3s 0 0
-vg2 g2s 0 0
-vg1 g1s 0 0
-vg0 g0s 0 0
-rg5 g5s g5 10k
-rg4 g4s g4 10k
-rg3 g3s g3 10k
-rg2 g2s g2 10k
-rg1 g1s g1 10k
-rg0 g0s g0 10k
 
 .control
 save fb vloop#branch
