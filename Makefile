@@ -9,8 +9,10 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+PLOTS_RUN ?= build/signoff/resmira
 
-.PHONY: netlists layout trim crossed test pytest signoff venv clean
+.PHONY: netlists layout trim crossed thd-sweep plots test pytest signoff venv clean
 
 netlists: $(NETLISTS)
 
@@ -36,6 +38,13 @@ build/layout/tia.spice: layout/extract.tcl layout/merge.py build/layout/tia.mag
 	python3 layout/merge.py build/layout/tia_fingers.spice $@
 	@grep -q '^\.subckt tia ' $@ || { echo "no .subckt tia in $@" >&2; rm -f $@; exit 1; }
 
+# Verilog-A model, compiled for ngspice
+model: build/model/resmira.osdi
+
+build/model/resmira.osdi: model/resmira.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 venv: $(VENV)/done
 
 $(VENV)/done: requirements.txt
@@ -50,10 +59,20 @@ trim: netlists venv
 crossed: netlists venv
 	$(PYTHON) benches/crossed.py -j $(shell nproc)
 
+# outside CI: THD against output amplitude at 1.62 V, recorded in runs/ whether it passes or not
+thd-sweep: netlists layout venv
+	$(PYTHON) benches/thd_sweep.py -j $(JOBS)
+
+# datasheet figures from a sign-off run's folder and the records in runs/
+plots: venv build/layout/tia.mag
+	$(PYTHON) doc/plots.py --run $(PLOTS_RUN)
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE is not set: layout/plot.py needs a Python with KLayout" >&2; exit 1; }
+	$$PYTHON_EXE layout/plot.py doc/tia_layout.png
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout venv
+signoff: netlists layout model venv
 	@echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'
 	for config in $(CONFIGS); do signoff run $$config; done
 

@@ -1,0 +1,520 @@
+"""Model bench: block simulations give the model's parameters, then model against transistors."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+from trim import extract, procedure, tester  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "resmira.osdi"
+TONE = 100e3
+LADDER_FREQUENCY = 10e3
+AA_FREQUENCY = 1e6
+GAIN_CODES = 64
+PHASE_CODES = 16
+
+# kit resistors of the phase stage, driver and anti-alias pole, as drawn in spice/
+UNITS = {"phase_unit": ("sky130_fd_pr__res_high_po_0p35", 19.13),
+         "driver_unit": ("sky130_fd_pr__res_high_po_1p41", 85.63),
+         "aa_unit": ("sky130_fd_pr__res_high_po_1p41", 35.21)}
+PHASE_UNITS = 10
+
+# overload: three cycles of 100 kHz at five times full scale through the bench coil; a
+# second source starts in antiphase at the end, so the burst stops at a zero crossing
+OVERLOAD_A = 2.0
+OVERLOAD_STOP = 30e-6
+OVERLOAD_RUN = 150e-6
+SETTLED_V = 20e-3
+C_ADC = 2e-12
+
+# noise bands for the TIA's white and flicker parts
+BANDS = ((20e3, 100e3), (100e3, 1e6))
+
+CORE = "x1 vdd 0 iin tia_out tia_out ph_out ph_out drv drv out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira_core"
+CHIP = "nchip vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 chip"
+
+
+class Bench(tester.Tester):
+    """Transistor decks through the sign-off header and netlist, model decks with the OSDI file."""
+
+    def __init__(self, header, netlist, folder):
+        super().__init__(header, netlist, folder)
+        self.temp = float(re.search(r"(?im)^\.temp\s+(\S+)", header)[1])
+        self.vdd = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header)[1])
+
+    def transistors(self, name, body):
+        # the fixture's pins need codes, wanted or not
+        if not body.startswith(".param gcode="):
+            body = codes_line(*procedure.NOMINAL) + "\n" + body
+        return self._run(self._deck(name, body))
+
+    def model(self, name, card, body):
+        text = "\n".join([
+            f"* {name}", f".temp {self.temp:g}", f".param vdd={self.vdd:g}",
+            f'.include "{ROOT / "benches" / "fixture.spice"}"', card,
+            ".model coil resmira_coil", body, ".end", ""])
+        # load the model before the netlist is read
+        text = text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
+        if f"pre_osdi {OSDI}" not in text:
+            raise ValueError(f"{name}: a model deck needs a .control block")
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        return self._run(path)
+
+
+def codes_line(gcode, pcode):
+    return f".param gcode={gcode} pcode={pcode}"
+
+
+def echoed(text, tag, count):
+    """Lines 'tag index real imag' that a deck echoed, as complex numbers by index."""
+    found = {int(index): complex(float(real), float(imag))
+             for index, real, imag in re.findall(rf"(?m)^{tag} (\d+) (\S+) (\S+)\s*$", text)}
+    if sorted(found) != list(range(count)):
+        raise tester.SimulationError(f"expected {count} '{tag}' lines, found {len(found)}")
+    return np.array([found[index] for index in range(count)])
+
+
+def table(path, columns):
+    frequency, *vectors = extract.read_columns(path, columns, parts=2)
+    return frequency, vectors
+
+
+def bits(code, count):
+    return np.array([(code >> bit) & 1 for bit in range(count)], dtype=float)
+
+
+def binary_fit(values, count, base=True):
+    """Least-squares base and bit weights of a binary-weighted table; worst residual."""
+    codes = range(len(values))
+    rows = np.array([np.concatenate(([1.0] if base else [], bits(code, count))) for code in codes])
+    weights, *_ = np.linalg.lstsq(rows, values, rcond=None)
+    residual = np.max(np.abs(rows @ weights - values))
+    return weights, residual
+
+
+def two_pole(frequency, gain):
+    """A0, dominant and second pole of an amplifier from its measured open-loop gain.
+
+    A0 is the gain at the lowest frequency, the dominant pole puts the gain right at the
+    tone, where the TIA's input impedance takes its share of the coil current, and the
+    second pole is fitted to the phase from 1 MHz up to a gain of 3. Between 1 and 20 kHz
+    the amplifiers have a doublet that two poles can't follow.
+    """
+    a0 = abs(gain[0])
+    at_tone = np.argmin(np.abs(frequency - TONE))
+    tone, magnitude = frequency[at_tone], abs(gain[at_tone])
+    high = (frequency >= 1e6) & (np.abs(gain) >= 3.0)
+    f, a = frequency[high], gain[high]
+    f1, f2 = a0 / magnitude * tone, 100e6
+    for _ in range(4):
+        def residual(log_f2):
+            return np.angle(a0 / ((1 + 1j * f / f1) * (1 + 1j * f / np.exp(log_f2[0]))) / a)
+        # The small amplifiers show no second pole below 300 MHz, so it is bounded at 10 GHz.
+        f2 = float(np.exp(least_squares(residual, [np.log(f2)], bounds=(np.log(1e6), np.log(1e10))).x[0]))
+        f1 = tone / math.sqrt((a0 / magnitude) ** 2 / (1 + (tone / f2) ** 2) - 1)
+    return a0, f1, f2
+
+
+# transistor simulations
+
+def code_loop(name, count, pins, active_low, measure):
+    """ngspice lines that set the pins to each code in turn and echo one measured value."""
+    top = 2 ** (len(pins) - 1)
+    code = f"({count - 1}-$code)" if active_low else "$code"
+    return [
+        f"foreach code {' '.join(str(code) for code in range(count))}",
+        f"  let weight = {top}",
+        f"  foreach pin {' '.join(pins)}",
+        f"    alter @$pin[dc] = supply*(floor({code}/weight) - 2*floor({code}/(2*weight)))",
+        "    let weight = weight/2",
+        "  end",
+        *[f"  {line}" for line in measure],
+        "  let yr = real(y)",
+        "  let yi = imag(y)",
+        f"  echo {name} $code $&yr $&yi",
+        "  setplot const",
+        "end",
+    ]
+
+
+GAIN_PINS = ["vg5", "vg4", "vg3", "vg2", "vg1", "vg0"]
+PHASE_PINS = ["vp3", "vp2", "vp1", "vp0"]
+
+
+def chain_ac(bench, gcode, pcode):
+    """Open-loop gains of the three amplifiers, the ladder and bank seen in place, the AA pole."""
+    body = "\n".join([
+        codes_line(gcode, pcode),
+        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        "isrc 0 iin dc 0 ac 1", CORE, "cadc out 0 2p",
+        ".control",
+        "let supply = @vsup[dc]",
+        "ac dec 10 10 300meg",
+        "wrdata amplifiers.dat v(tia_out) v(iin) v(ph_out) v(x1.xphase.vg) v(drv) v(x1.xdriver.vg) v(out) "
+        "v(x1.vmid_tia) v(x1.vmid)",
+        "setplot const",
+        # gain codes at a low tone: the ladder's conductance and Cf
+        *code_loop("ladder", GAIN_CODES, GAIN_PINS, False,
+                   [f"ac lin 1 {LADDER_FREQUENCY:g} {LADDER_FREQUENCY:g}", "let y = 1/(v(iin) - v(tia_out))"]),
+        # back to the nominal gain code, then each phase code at the tone
+        "let weight = 32",
+        "foreach pin " + " ".join(GAIN_PINS),
+        f"  alter @$pin[dc] = supply*(floor({gcode}/weight) - 2*floor({gcode}/(2*weight)))",
+        "  let weight = weight/2",
+        "end",
+        *code_loop("phase", PHASE_CODES, PHASE_PINS, True,
+                   [f"ac lin 1 {TONE:g} {TONE:g}",
+                    "let y = (v(tia_out) - v(x1.xphase.vg))/(v(x1.xphase.vg) - v(ph_out))"]),
+        ".endc",
+    ])
+    return bench.transistors("chain_ac", body)
+
+
+def bank_table(bench):
+    """Capacitance from a to b of the bank cell at every phase code, b held as a virtual ground."""
+    body = "\n".join([
+        codes_line(0, 0),
+        "vsup vdd 0 {vdd}",
+        "va a 0 dc {vdd/2} ac 1",
+        "vb b 0 dc {vdd/2} ac 0",
+        "xbank a b vdd 0 p3 p2 p1 p0 capbank",
+        ".control",
+        "let supply = @vsup[dc]",
+        *code_loop("bank", PHASE_CODES, PHASE_PINS, True, [f"ac lin 1 {TONE:g} {TONE:g}", "let y = i(vb)"]),
+        ".endc",
+    ])
+    admittance = echoed(bench.transistors("bank", body), "bank", PHASE_CODES)
+    return admittance.imag / (2 * math.pi * TONE)
+
+
+def resistors(bench):
+    """The kit's resistors that the phase stage, driver and AA pole are drawn from, at 1 V."""
+    lines = []
+    for n, (name, (model, length)) in enumerate(UNITS.items()):
+        lines += [f"v{n} t{n} 0 1", f"x{n} t{n} 0 0 {model} L={length} mult=1 m=1"]
+    body = "\n".join(lines + [".control", "op",
+                              *[f"let r{n} = -1/i(v{n})" for n in range(len(UNITS))],
+                              *[f"echo unit {n} $&r{n} 0" for n in range(len(UNITS))], ".endc"])
+    values = echoed(bench.transistors("resistors", body), "unit", len(UNITS)).real
+    return dict(zip(UNITS, values))
+
+
+def references(bench):
+    """vmid's Thevenin resistance and pole, and the vmid_tia section, from the vmid cell."""
+    body = "\n".join([
+        "vsup vdd 0 dc {vdd} ac 0",
+        "imid 0 vmid dc 0 ac 0",
+        "iref 0 vmid_tia dc 0 ac 0",
+        "xvmid vdd 0 vmid vmid_tia vmid",
+        ".control",
+        "alter @imid[acmag] = 1",
+        "ac lin 1 0.01 0.01",
+        "let zr = real(v(vmid))",
+        "echo ref 0 $&zr 0",
+        "alter @imid[acmag] = 0",
+        "alter @iref[acmag] = 1",
+        "ac lin 1 0.01 0.01",
+        "let zr = real(v(vmid_tia))",
+        "echo ref 1 $&zr 0",
+        "alter @iref[acmag] = 0",
+        "alter @vsup[acmag] = 1",
+        "ac lin 1 1 1",
+        "let k = v(vmid)/v(vdd)",
+        "let kr = real(k)",
+        "let ki = imag(k)",
+        "echo ref 2 $&kr $&ki",
+        "let k = v(vmid_tia)/v(vmid)",
+        "let kr = real(k)",
+        "let ki = imag(k)",
+        "echo ref 3 $&kr $&ki",
+        ".endc",
+    ])
+    values = echoed(bench.transistors("references", body), "ref", 4)
+    r_mid = values[0].real
+    r_ref = values[1].real - r_mid
+    omega = 2 * math.pi
+    # first-order sections at 1 Hz: k = k0 / (1 + j w R C)
+    c_mid = (-values[2].imag / values[2].real) / (omega * r_mid)
+    c_ref = (-values[3].imag / values[3].real) / (omega * r_ref)
+    return {"r_mid": r_mid, "c_mid": c_mid, "r_ref": r_ref, "c_ref": c_ref}
+
+
+def clipping(bench, gcode, pcode):
+    """TIA output at large input currents either way, and the quiescent supply current."""
+    body = "\n".join([
+        codes_line(gcode, pcode),
+        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        "isrc 0 iin dc 0", CORE, "cadc out 0 2p",
+        ".control",
+        "op",
+        "let supply = -i(vsup)",
+        "echo clip 2 $&supply 0",
+        "dc isrc -3m 3m 3m",
+        "let low = minimum(v(tia_out))",
+        "let high = maximum(v(tia_out))",
+        "echo clip 0 $&low 0",
+        "echo clip 1 $&high 0",
+        ".endc",
+    ])
+    return echoed(bench.transistors("clipping", body), "clip", 3).real
+
+
+def overload_stimulus():
+    return [f"ipri 0 pri sin(0 {OVERLOAD_A:g} {TONE:g} 0 0 0)",
+            f"istop 0 pri sin(0 {-OVERLOAD_A:g} {TONE:g} {OVERLOAD_STOP:g} 0 0)"]
+
+
+def overload_transistors(bench, gcode, pcode):
+    body = "\n".join([
+        codes_line(gcode, pcode),
+        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        *overload_stimulus(), "xcoil pri iin benchcoil", CORE, "cadc out 0 2p",
+        ".options reltol=1e-4",
+        f".tran 5n {OVERLOAD_RUN:g} 0 5n",
+        ".control", "run", "linearize v(tia_out)", "wrdata overload_transistors.dat v(tia_out)", ".endc",
+    ])
+    bench.transistors("overload_transistors", body)
+    return extract.read_columns(bench.folder / "overload_transistors.dat", 1)
+
+
+def noise_transistors(bench, gcode, pcode, band):
+    body = "\n".join([
+        codes_line(gcode, pcode),
+        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        "ipri 0 pri dc 0 ac 1", "xcoil pri iin benchcoil",
+        "xdut vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira", "cadc out 0 2p",
+        # KLU gives wrong noise in ngspice 45
+        ".options sparse",
+        ".control",
+        f"noise v(out) ipri dec 40 {band[0]:g} {band[1]:g} 1",
+        "setplot noise2",
+        "print all",
+        ".endc",
+    ])
+    return bench.transistors(f"noise_{band[0]:g}_{band[1]:g}", body)
+
+
+def transfer_transistors(bench, gcode, pcode):
+    body = "\n".join([
+        codes_line(gcode, pcode),
+        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        "ipri 0 pri dc 0 ac 1", "xcoil pri iin benchcoil",
+        "xdut vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira", "cadc out 0 2p",
+        ".control", f"ac lin 1 {TONE:g} {TONE:g}",
+        "let hr = real(v(out))*1000", "let hi = imag(v(out))*1000", "echo transfer 0 $&hr $&hi", ".endc",
+    ])
+    return echoed(bench.transistors("transfer_transistors", body), "transfer", 1)[0]
+
+
+# model simulations
+
+def card(parameters):
+    lines = [f"+ {name}={value:.9g}" for name, value in parameters.items()]
+    return "\n".join([".model chip resmira", *lines])
+
+
+def model_supply():
+    return ["vsup vsup 0 {vdd}", "rsup vsup vdd 0.5"]
+
+
+def transfer_model(bench, parameters, gcode, pcode):
+    body = "\n".join([
+        codes_line(gcode, pcode), *model_supply(),
+        "ipri 0 pri dc 0 ac 1", "ncoil pri iin coil", CHIP,
+        ".control", f"ac lin 1 {TONE:g} {TONE:g}",
+        "let hr = real(v(out))*1000", "let hi = imag(v(out))*1000", "echo transfer 0 $&hr $&hi", ".endc",
+    ])
+    return echoed(bench.model("transfer_model", card(parameters), body), "transfer", 1)[0]
+
+
+def noise_model(bench, parameters, gcode, pcode, band):
+    body = "\n".join([
+        codes_line(gcode, pcode), *model_supply(),
+        "ipri 0 pri dc 0 ac 1", "ncoil pri iin coil", CHIP,
+        ".control", f"noise v(out) ipri dec 40 {band[0]:g} {band[1]:g} 1", "setplot noise2", "print all", ".endc",
+    ])
+    text = bench.model(f"model_noise_{band[0]:g}_{band[1]:g}", card(parameters), body)
+    sources = {name: float(value) for name, value in re.findall(r"(?m)^onoise_total_nchip_(\w+) = (\S+)$", text)}
+    sources["total"] = float(re.search(r"(?m)^onoise_total = (\S+)$", text)[1])
+    return sources
+
+
+def overload_model(bench, parameters, gcode, pcode):
+    body = "\n".join([
+        codes_line(gcode, pcode), *model_supply(),
+        *overload_stimulus(), "ncoil pri iin coil", CHIP,
+        f".tran 5n {OVERLOAD_RUN:g} 0 5n",
+        ".control", "run", "linearize v(nchip#tia_out)",
+        "wrdata overload_model.dat v(nchip#tia_out)", ".endc",
+    ])
+    bench.model("overload_model", card(parameters), body)
+    columns = extract.read_columns(bench.folder / "overload_model.dat", 1)
+    return columns[0], columns[1]
+
+
+def recovery_us(time, out):
+    """Time from the end of the burst until the output first comes back to its resting value.
+
+    The TIA leaves the rails at once, but the blocking capacitor charged while the virtual
+    ground was lost, and the coil loop brings the output back with it.
+    """
+    resting = out[0]
+    back = np.nonzero((time > OVERLOAD_STOP) & (np.abs(out - resting) < SETTLED_V))[0]
+    if len(back) == 0:
+        raise tester.SimulationError("the output has not come back by the end of the overload run")
+    return (time[back[0]] - OVERLOAD_STOP) * 1e6
+
+
+# noise groups: the transistor blocks and the model's sources that stand for them
+TRANSISTOR_GROUPS = {
+    "vmid_tia": r"\.xdut\.xcore\.xvmid\.xrf",
+    "tia": r"\.xdut\.xcore\.xtia\.",
+    "phase": r"\.xdut\.xcore\.xphase\.",
+}
+
+
+def grouped_noise(text):
+    found = dict(re.findall(r"(?m)^onoise_total[._](\S+) = (\S+)$", text))
+    parts = {name: float(value) for name, value in found.items()
+             if not any(name[:cut] in found for cut in range(1, len(name)) if name[cut] in "._")}
+    if not parts:
+        raise tester.SimulationError("the noise run printed no per-device totals")
+    squares = {group: 0.0 for group in TRANSISTOR_GROUPS}
+    squares["total"] = float(re.search(r"(?m)^onoise_total = (\S+)$", text)[1]) ** 2
+    for name, value in parts.items():
+        group = next((group for group, pattern in TRANSISTOR_GROUPS.items() if re.search(pattern, "." + name)), None)
+        if group:
+            squares[group] += value ** 2
+    return squares
+
+
+def main():
+    header, netlist, folder = tester.signoff_setup()
+    if not OSDI.exists():
+        raise SystemExit(f"{OSDI} is missing: run make model")
+    bench = Bench(header, netlist, folder / "model")
+    gcode, pcode = procedure.NOMINAL
+    omega = 2 * math.pi * TONE
+    parameters = {}
+
+    # amplifiers, ladder and phase stage in place
+    text = chain_ac(bench, gcode, pcode)
+    frequency, (tia_out, inn, ph_out, ph_vg, drv, dr_vg, out, vmid_tia, vmid) = table(bench.folder / "amplifiers.dat", 9)
+    # the references carry a little signal through the input pairs' capacitance
+    for prefix, gain in (("tia", tia_out / (vmid_tia - inn)), ("ph", ph_out / (vmid - ph_vg)),
+                         ("dr", drv / (vmid - dr_vg))):
+        a0, f1, f2 = two_pole(frequency, gain)
+        parameters.update({f"{prefix}_a0": a0, f"{prefix}_f1": f1, f"{prefix}_f2": f2})
+    at_tone = np.argmin(np.abs(frequency - TONE))
+
+    ladder = echoed(text, "ladder", GAIN_CODES)
+    conductance = ladder.real
+    (g_base, *g_bits), ladder_residual = binary_fit(conductance, 6)
+    parameters["g_base"] = g_base
+    parameters.update({f"g_bit{bit}": weight for bit, weight in enumerate(g_bits)})
+    parameters["cf"] = float(np.mean(ladder.imag)) / (2 * math.pi * LADDER_FREQUENCY)
+
+    # phase stage: rho = Yfb/Yin is a straight line in the bank's capacitance
+    bank = bank_table(bench)
+    c_bits, bank_residual = binary_fit(bank - bank[0], 4, base=False)
+    parameters.update({f"c_bit{bit}": weight for bit, weight in enumerate(c_bits)})
+    rho = echoed(text, "phase", PHASE_CODES)
+    slope_re, intercept_re = np.polyfit(bank, rho.real, 1)
+    slope_im, intercept_im = np.polyfit(bank, rho.imag, 1)
+    c_in = 1 / slope_re
+    r_in = slope_im / omega
+    g_fb = (omega * r_in * c_in * intercept_re - intercept_im) / (omega * r_in ** 2 * c_in + 1 / (omega * c_in))
+    c_fixed = c_in * (intercept_re - r_in * g_fb)
+    parameters.update({"ph_cin_f": c_in, "ph_rin": r_in, "ph_rfb": 1 / g_fb, "ph_c0": c_fixed + bank[0]})
+
+    # driver ratio and the anti-alias pole, on the kit's resistors
+    units = resistors(bench)
+    ratio = (ph_out[at_tone] - dr_vg[at_tone]) / (dr_vg[at_tone] - drv[at_tone])
+    parameters["dr_rin"] = units["driver_unit"]
+    parameters["dr_rfb"] = units["driver_unit"] / ratio.real
+    parameters["r_aa"] = units["aa_unit"]
+    at_aa = np.argmin(np.abs(frequency - AA_FREQUENCY))
+    tau = (drv[at_aa] / out[at_aa]).imag / (2 * math.pi * frequency[at_aa])
+    parameters["c_aa"] = tau / units["aa_unit"] - C_ADC
+    parameters.update(references(bench))
+
+    # swing and slew from the transistor TIA
+    low, high, supply = clipping(bench, gcode, pcode)
+    parameters["idd"] = supply
+    parameters["tia_swing_lo"] = low
+    parameters["tia_swing_hi"] = bench.vdd - high
+    time, out = overload_transistors(bench, gcode, pcode)
+    slope = np.abs(np.diff(out) / np.diff(time))
+    parameters["tia_slew"] = float(np.max(slope))
+
+    # noise: the TIA's white and flicker parts from two bands, vmid_tia and the phase
+    # stage's resistors scaled to their blocks' shares
+    measured = [grouped_noise(noise_transistors(bench, gcode, pcode, band)) for band in BANDS]
+    unit = dict(parameters, tia_white=1e-9, tia_corner=0.0)
+    white = [noise_model(bench, unit, gcode, pcode, band) for band in BANDS]
+    unit = dict(parameters, tia_white=1e-9, tia_corner=1.0)
+    flicker = [noise_model(bench, unit, gcode, pcode, band)["tia_flicker"] ** 2 for band in BANDS]
+    rows = np.array([[white[n]["tia_white"] ** 2, flicker[n]] for n in range(len(BANDS))])
+    squares = np.linalg.solve(rows, [measured[n]["tia"] for n in range(len(BANDS))])
+    # no flicker part to be seen: white alone, and the corner prints as 0
+    if squares[1] < 0 or squares[0] <= 0:
+        squares = [sum(measured[n]["tia"] for n in range(len(BANDS))) / rows[:, 0].sum(), 0.0]
+    parameters["tia_white"] = 1e-9 * math.sqrt(squares[0])
+    parameters["tia_corner"] = squares[1] / squares[0]
+    for group, sources in (("vmid_tia", ["vmid_tia"]), ("phase", ["phase_rin", "phase_rfb"])):
+        model_square = sum(white[n][source] ** 2 for n in range(len(BANDS)) for source in sources)
+        parameters[f"{group}_noise"] = sum(measured[n][group] for n in range(len(BANDS))) / model_square
+
+    (folder / "resmira_model.spice").write_text(
+        "* Resmira model parameters, written by model/fit.py at the corner below\n"
+        + "".join(f"* {name} = {os.environ.get(name, '')}\n" for name in
+                  ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"))
+        + card(parameters) + "\n")
+
+    # model against transistors at the nominal codes
+    transistors = transfer_transistors(bench, gcode, pcode)
+    model = transfer_model(bench, parameters, gcode, pcode)
+    model_time, model_out = overload_model(bench, parameters, gcode, pcode)
+    model_noise = [noise_model(bench, parameters, gcode, pcode, band)["total"] for band in BANDS]
+
+    print(f"transistor_gain_ohm = {abs(transistors):.6g}")
+    print(f"model_gain_ohm = {abs(model):.6g}")
+    print(f"gain_error_pct = {100 * (abs(model) / abs(transistors) - 1):.4f}")
+    print(f"phase_error_deg = {tester.lag_deg(model) - tester.lag_deg(transistors):.4f}")
+    print(f"tia_a0_db = {20 * math.log10(parameters['tia_a0']):.4g}")
+    print(f"tia_gbw_mhz = {parameters['tia_a0'] * parameters['tia_f1'] / 1e6:.4g}")
+    print(f"tia_f2_mhz = {parameters['tia_f2'] / 1e6:.4g}")
+    print(f"tia_cf_pf = {parameters['cf'] * 1e12:.4g}")
+    print(f"ladder_fit_error_pct = {100 * ladder_residual / parameters['g_bit0']:.4g}")
+    print(f"bank_unit_ff = {parameters['c_bit0'] * 1e15:.4g}")
+    print(f"bank_fit_error_pct = {100 * bank_residual / parameters['c_bit0']:.4g}")
+    print(f"phase_c0_pf = {parameters['ph_c0'] * 1e12:.4g}")
+    print(f"phase_rin_kohm = {parameters['ph_rin'] / 1e3:.5g}")
+    print(f"phase_rfb_kohm = {parameters['ph_rfb'] / 1e3:.5g}")
+    print(f"phase_units_kohm = {PHASE_UNITS * units['phase_unit'] / 1e3:.5g}")
+    print(f"noise_transistors_uv = {1e6 * math.sqrt(sum(band['total'] for band in measured)):.4g}")
+    print(f"noise_model_uv = {1e6 * math.sqrt(sum(value ** 2 for value in model_noise)):.4g}")
+    print(f"tia_white_nv = {parameters['tia_white'] * 1e9:.4g}")
+    print(f"tia_flicker_corner_khz = {parameters['tia_corner'] / 1e3:.4g}")
+    print(f"tia_swing_lo_v = {parameters['tia_swing_lo']:.4g}")
+    print(f"tia_swing_hi_v = {parameters['tia_swing_hi']:.4g}")
+    print(f"tia_slew_v_per_us = {parameters['tia_slew'] / 1e6:.4g}")
+    print(f"recovery_transistors_us = {recovery_us(time, out):.4g}")
+    print(f"recovery_model_us = {recovery_us(model_time, model_out):.4g}")
+    after = time > OVERLOAD_STOP
+    difference = np.interp(time[after], model_time, model_out) - out[after]
+    print(f"overload_difference_mv = {1e3 * math.sqrt(np.mean(difference ** 2)):.4g}")
+    print(f"overload_top_transistors_v = {np.max(out):.4g}")
+    print(f"overload_top_model_v = {np.max(model_out):.4g}")
+
+
+if __name__ == "__main__":
+    main()
