@@ -17,6 +17,8 @@ cadc out 0 2p
 .options sparse
 .control
 noise v(out) ipri dec 40 20k 1meg 1
+setplot noise1
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 let out_uv = onoise_total*1e6
 print out_uv

@@ -1,4 +1,4 @@
-"""THD over five harmonics at 0.5 V peak, fitted over whole cycles."""
+"""THD over five harmonics at the deck's output amplitude, fitted over whole cycles."""
 
 import os
 from pathlib import Path

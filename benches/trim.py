@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from trim import procedure, tester  # noqa: E402
 
 BAND = (20e3, 200e3)
+# two whole decades, so the flatness band keeps the points of a 20 kHz to 200 kHz sweep
+SWEEP = (20e3, 2e6)
 
 
 def conditions():
@@ -25,12 +27,25 @@ def flatness_db(frequency, transfer, reference=tester.MAIN_TONE):
     return float(np.max(np.abs(level[inside] - at_reference)))
 
 
+def write_sweep(path, frequency, transfer, gcode, pcode):
+    lag = [tester.lag_deg(value) for value in transfer]
+    np.savetxt(path, np.column_stack([frequency, np.abs(transfer), lag]), fmt="%.7g",
+               header=f"gain code {gcode}, phase code {pcode}\nfrequency_hz transimpedance_ohm lag_deg")
+
+
 def main():
     header, netlist, folder = tester.signoff_setup()
     bench = tester.Tester(header, netlist, folder / "trim")
+
+    # datasheet curves before and after trim
+    nominal = bench.sweep(*procedure.NOMINAL, *SWEEP)
+    write_sweep(folder / "sweep_nominal.dat", *nominal, *procedure.NOMINAL)
+
     record = procedure.trim(bench, conditions())
     (folder / "trim_record.json").write_text(json.dumps(record, indent=1) + "\n")
-    frequency, transfer = bench.sweep(record["codes"]["gain"], record["codes"]["phase"], *BAND)
+    codes = record["codes"]["gain"], record["codes"]["phase"]
+    frequency, transfer = bench.sweep(*codes, *SWEEP)
+    write_sweep(folder / "sweep_trimmed.dat", frequency, transfer, *codes)
 
     after = record["after"]
     print(f"trim status: {record['status']}; codes gain {record['codes']['gain']}, phase {record['codes']['phase']}")
