@@ -392,3 +392,60 @@ The TIA sets the figure. Its supply error, referred to its input, is multiplied 
 noise gain at 100 kHz (about 40, Rf over the coil's reactance), so the TIA's own
 rejection at 100 kHz would have to reach about 72 dB for the chain to meet 40 dB. Work
 on it waits until every part of the specification is built.
+
+Model
+-----
+
+model/resmira.va holds the bench coil and the front end, and model/fit.py (the model
+bench) takes its parameters from block simulations at each corner with the extracted
+TIA. The amplifiers' open-loop gains come from one AC run of the core with a current
+source at iin, each as its output over its own input pair's difference (the references
+carry a little signal through the pairs' capacitance, which spoilt the gain below 1 kHz
+until it was counted). The ladder's conductance and Cf come from the same run at 10 kHz
+for every gain code. The phase stage is measured in place: Yfb/Yin from its node
+voltages is a straight line in the bank's capacitance, whose table comes from the
+capbank cell alone, so its slopes and intercepts give Cin, Rin, Rfb and C0. Rin and
+Rfb found this way agree with ten of the kit's units within 0.03% at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 26 26
+
+   * - Attempt
+     - Missed
+     - Cause
+     - Fix
+   * - Output stage with a current limit (tanh) after the rail clamp
+     - No operating point with the fitted swings; only the default 0.15 V converged
+     - A clamped guess saturated the output's tanh, so Newton lost the loop
+     - Slew (stage one's limited current) is the only limit; the clamps keep a 1e-3
+       slope outside
+   * - Two poles fitted by least squares from 1 kHz up
+     - Nothing, but gain_error_pct was 0.17 to 0.22% (tt, ss_cold, ff_hot)
+     - The TIA's gain at 100 kHz came out 7% high, because a doublet between 1 and
+       20 kHz pulled the fit, and the coil loses about 4% of its current into Rf/A
+     - A0 at 10 Hz, the dominant pole set by the gain at 100 kHz, the second pole by
+       the phase above 1 MHz; 0.04 to 0.07%
+   * - Overload as a 2 mA step straight into iin
+     - No comparison: the transistor chain rang before the step
+     - With iin open the TIA loop has no margin (below)
+     - The overload is a primary burst through the bench coil
+
+The overload check runs three cycles of 100 kHz at five times full scale through the
+bench coil into both the transistor chain and the model. Both TIAs clip within 0.07 V
+of each other, and both outputs come back to rest 54 to 57 us after the burst, because
+the blocking capacitor charged while the virtual ground was lost. This is the mechanism
+of power-up in design review finding 8, and the model follows it within 3 us at every
+corner (model bench).
+
+The TIA with its input open
+---------------------------
+
+With no coil at iin, the Tian probe gives the TIA loop a phase margin of -53 degrees at
+tt, crossing at 170 MHz (a core with the probe at tia_out and iin left open, outside
+CI). Without the coil's 100 pF and the 47 uF, the feedback factor at high frequency is
+Cf over Cf and the pair's own capacitance, near 0.7, against about 0.2 with the coil.
+A transient shows the output oscillating. No row of the specification covers an open
+input, and nothing has been changed for it yet. A capacitor of about the coil's 100 pF
+from iin to vss, or an RC snubber there, would restore the margin at the cost of MIM
+area and about 0.2% of the coil current at 100 kHz; that needs its own review.

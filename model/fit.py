@@ -32,6 +32,7 @@ OVERLOAD_A = 2.0
 OVERLOAD_STOP = 30e-6
 OVERLOAD_RUN = 150e-6
 SETTLED_V = 20e-3
+INPUT_RANGE_V = 20e-3
 C_ADC = 2e-12
 
 # noise bands for the TIA's white and flicker parts
@@ -267,6 +268,34 @@ def clipping(bench, gcode, pcode):
     return echoed(bench.transistors("clipping", body), "clip", 3).real
 
 
+def input_range(bench):
+    """Least reference at which the TIA and the amplifier, each as a follower, still follow it."""
+    body = "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vref ref 0 dc 0",
+        "xbias vdd 0 ib_tia ib_amp ib_spare bias",
+        "xtia vdd 0 ib_tia ref tia_inn tia_out tia_out g5 g4 g3 g2 g1 g0 tia",
+        "xamp vdd 0 ib_amp ref amp_out amp_out amp",
+        ".control",
+        f"dc vref 0 {bench.vdd / 2:g} 5m",
+        "let tia_error = abs(v(tia_out) - v(ref))",
+        "let amp_error = abs(v(amp_out) - v(ref))",
+        "wrdata range.dat tia_error amp_error",
+        ".endc",
+    ])
+    bench.transistors("range", body)
+    reference, tia_error, amp_error = extract.read_columns(bench.folder / "range.dat", 2)
+    limits = []
+    for error in (tia_error, amp_error):
+        following = np.nonzero(error < INPUT_RANGE_V)[0]
+        if len(following) == 0 or following[-1] != len(reference) - 1:
+            raise tester.SimulationError("a follower does not follow its reference at mid-rail")
+        # the last point where it fails, counted back from mid-rail
+        failing = np.nonzero(error >= INPUT_RANGE_V)[0]
+        limits.append(float(reference[failing[-1] + 1]) if len(failing) else 0.0)
+    return limits
+
+
 def overload_stimulus():
     return [f"ipri 0 pri sin(0 {OVERLOAD_A:g} {TONE:g} 0 0 0)",
             f"istop 0 pri sin(0 {-OVERLOAD_A:g} {TONE:g} {OVERLOAD_STOP:g} 0 0)"]
@@ -451,6 +480,7 @@ def main():
     parameters["idd"] = supply
     parameters["tia_swing_lo"] = low
     parameters["tia_swing_hi"] = bench.vdd - high
+    parameters["tia_vcm_min"], parameters["amp_vcm_min"] = input_range(bench)
     time, out = overload_transistors(bench, gcode, pcode)
     slope = np.abs(np.diff(out) / np.diff(time))
     parameters["tia_slew"] = float(np.max(slope))
@@ -507,6 +537,8 @@ def main():
     print(f"tia_swing_lo_v = {parameters['tia_swing_lo']:.4g}")
     print(f"tia_swing_hi_v = {parameters['tia_swing_hi']:.4g}")
     print(f"tia_slew_v_per_us = {parameters['tia_slew'] / 1e6:.4g}")
+    print(f"tia_input_floor_v = {parameters['tia_vcm_min']:.4g}")
+    print(f"amp_input_floor_v = {parameters['amp_vcm_min']:.4g}")
     print(f"recovery_transistors_us = {recovery_us(time, out):.4g}")
     print(f"recovery_model_us = {recovery_us(model_time, model_out):.4g}")
     after = time > OVERLOAD_STOP

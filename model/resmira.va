@@ -15,13 +15,14 @@
 // c1 (A0, dominant pole, slew = imax1/c1), clamped near the rails so it can't wind up;
 // stage two is the second pole; the output follows it within the swing through rout.
 // A current limit at the output as well stalled the operating point, so slew is the only limit.
-`define AMPLIFIER(vp, vn, s1, s2, o, a0, f1, f2, slew, swing_lo, swing_hi, rout) \
+// The nfet pair's tail starves with its inputs below vcm_min, and stage one's current with it.
+`define AMPLIFIER(vp, vn, s1, s2, o, a0, f1, f2, slew, swing_lo, swing_hi, rout, vcm_min) \
     gm1 = (a0)/`R_STAGE1; \
     c1 = 1.0/(`M_TWO_PI*(f1)*`R_STAGE1); \
-    imax1 = (slew)*c1; \
+    imax1 = (slew)*c1*0.5*(1.0 + tanh((V(vp, vss) - (vcm_min))/`W_INPUT)); \
     lo = V(vss) + (swing_lo); \
     hi = V(vdd) - (swing_hi); \
-    I(s1, vss) <+ -imax1*tanh(gm1*V(vp, vn)/imax1) + V(s1, vss)/`R_STAGE1 + c1*ddt(V(s1, vss)); \
+    I(s1, vss) <+ -imax1*tanh(gm1*V(vp, vn)/(imax1 + `I_LEAK)) + V(s1, vss)/`R_STAGE1 + c1*ddt(V(s1, vss)); \
     I(s1, vss) <+ `G_CLAMP*(`SOFTPLUS(V(s1) - hi, `W_CLAMP) - `SOFTPLUS(lo - V(s1), `W_CLAMP)); \
     I(s2, vss) <+ V(s2, s1)/`R_STAGE2 + ddt(V(s2, vss))/(`M_TWO_PI*(f2)*`R_STAGE2); \
     I(o, vss) <+ V(o)/(rout) - `CLAMP(V(s2), lo, hi, `W_CLAMP)/(rout);
@@ -30,6 +31,8 @@
 `define R_STAGE2 1.0e3
 `define G_CLAMP 1.0e-3
 `define W_CLAMP 0.01
+`define W_INPUT 0.02
+`define I_LEAK 1.0e-15
 
 module resmira_coil(pri, iin);
     inout pri, iin;
@@ -82,6 +85,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     parameter real tia_slew = 8.3625e+06 from (0:inf);
     parameter real tia_swing_lo = 0.012653 from [0:inf);
     parameter real tia_swing_hi = 0.09433 from [0:inf);
+    parameter real tia_vcm_min = 0.3 from [0:inf);
     // not fitted: the class-AB stage's output resistance
     parameter real tia_rout = 10.0 from (0:inf);
     parameter real tia_white = 3.2948e-09 from [0:inf);
@@ -115,6 +119,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     // not fitted: the small amplifiers' slew and output resistance
     parameter real amp_slew = 20e6 from (0:inf);
     parameter real amp_rout = 50.0 from (0:inf);
+    parameter real amp_vcm_min = 0.3 from [0:inf);
     parameter real ph_a0 = 7501.5 from (0:inf);
     parameter real ph_f1 = 6416.7 from (0:inf);
     parameter real ph_f2 = 1e+10 from (0:inf);
@@ -154,7 +159,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
         V(tia_inp, vmid_tia) <+ white_noise(tia_white*tia_white, "tia_white")
             + flicker_noise(tia_white*tia_white*tia_corner, 1.0, "tia_flicker");
         `AMPLIFIER(tia_inp, iin, tia_s1, tia_s2, tia_out, tia_a0, tia_f1, tia_f2, tia_slew,
-                   tia_swing_lo, tia_swing_hi, tia_rout)
+                   tia_swing_lo, tia_swing_hi, tia_rout, tia_vcm_min)
         I(tia_out, iin) <+ g_ladder*V(tia_out, iin) + white_noise(kt4*g_ladder, "ladder");
         I(tia_out, iin) <+ cf*ddt(V(tia_out, iin));
 
@@ -164,13 +169,13 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
         I(ph_out, ph_vg) <+ V(ph_out, ph_vg)/ph_rfb + white_noise(phase_noise*kt4/ph_rfb, "phase_rfb");
         I(ph_out, ph_vg) <+ c_phase*ddt(V(ph_out, ph_vg));
         `AMPLIFIER(vmid, ph_vg, ph_s1, ph_s2, ph_out, ph_a0, ph_f1, ph_f2, amp_slew,
-                   tia_swing_lo, tia_swing_hi, amp_rout)
+                   tia_swing_lo, tia_swing_hi, amp_rout, amp_vcm_min)
 
         // driver: inverting unity stage
         I(ph_out, dr_vg) <+ V(ph_out, dr_vg)/dr_rin + white_noise(kt4/dr_rin, "driver_rin");
         I(drv, dr_vg) <+ V(drv, dr_vg)/dr_rfb + white_noise(kt4/dr_rfb, "driver_rfb");
         `AMPLIFIER(vmid, dr_vg, dr_s1, dr_s2, drv, dr_a0, dr_f1, dr_f2, amp_slew,
-                   tia_swing_lo, tia_swing_hi, amp_rout)
+                   tia_swing_lo, tia_swing_hi, amp_rout, amp_vcm_min)
 
         // anti-alias pole into the ADC
         I(drv, out) <+ V(drv, out)/r_aa + white_noise(kt4/r_aa, "r_aa");
