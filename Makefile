@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PLOTS_RUN ?= build/signoff/resmira
 
-.PHONY: netlists layout trim crossed thd-sweep plots test pytest signoff venv clean
+.PHONY: netlists layout model fit trim crossed thd-sweep pwm powerup trim-stats plots test pytest signoff venv clean
 
 netlists: $(NETLISTS)
 
@@ -62,6 +62,33 @@ crossed: netlists venv
 # outside CI: THD against output amplitude at 1.62 V, recorded in runs/ whether it passes or not
 thd-sweep: netlists layout venv
 	$(PYTHON) benches/thd_sweep.py -j $(JOBS)
+
+# Model parameters fitted by the model bench: tt at its own conditions, then every corner at 25 C
+# and both supply ends. A fit that fails still leaves its cards, so each run ends in a stamp.
+FIT := build/model/fit
+FIT_INPUTS := model/fit.py build/model/resmira.osdi $(NETLISTS) build/layout/tia.spice $(VENV)/done \
+	$(wildcard trim/*.py) benches/fixture.spice benches/coil.spice benches/codes.spice $(wildcard spice/*.spice)
+
+fit: $(FIT)/tt/done $(FIT)/corners/done
+
+$(FIT)/tt/done: $(FIT_INPUTS)
+	signoff sim signoff/resmira.toml model --corner tt --samples 0 -j 1 --out $(@D)
+	touch $@
+
+$(FIT)/corners/done: $(FIT_INPUTS)
+	signoff sim signoff/resmira.toml model --corner tt,ss_cold,ff_hot --samples 0 --at temp=25 --at vdd=1.62,1.98 \
+		-j 2 --out $(@D)
+	touch $@
+
+# outside CI: long records on the model, kept in runs/ whether they meet their aims or not
+pwm: model venv $(FIT)/tt/done
+	$(PYTHON) model/records.py pwm
+
+powerup: model venv $(FIT)/tt/done
+	$(PYTHON) model/records.py powerup
+
+trim-stats: model venv $(FIT)/corners/done
+	$(PYTHON) model/records.py trim-stats -j 2
 
 # datasheet figures from a sign-off run's folder and the records in runs/
 plots: venv build/layout/tia.mag

@@ -147,12 +147,65 @@ def trim_codes(args):
     save(figure, axes, args.out / "trim_codes.png", folder, "x-small")
 
 
+def record_rows(pattern, made_by):
+    path = newest_record(pattern, made_by)
+    rows = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    if rows.size < 2:
+        raise MissingInput(f"{path} holds fewer than two rows")
+    return path, rows
+
+
+def pwm_spectrum(args):
+    path, rows = record_rows("pwm_*.csv", "make pwm")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE_IN, dpi=DPI, layout="constrained", sharex=True)
+    upper.loglog(rows["frequency_hz"], np.abs(rows["ideal_output_v"]) * 1e3, "s", fillstyle="none", color="C7",
+                 label="ideal trimmed response")
+    upper.loglog(rows["frequency_hz"], np.abs(rows["output_v"]) * 1e3, ".", color="C0", label="model")
+    upper.set_ylabel("output (mV peak)")
+    upper.set_title("20 kHz PWM ripple on the model, tt")
+    band = rows["in_band"] == 1
+    lower.semilogx(rows["frequency_hz"][band], rows["gain_error_pct"][band], "o-", color="C0", label="gain error (%)")
+    lower.semilogx(rows["frequency_hz"][band], rows["phase_error_deg"][band], "s--", color="C1",
+                   label="phase error (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    lower.set_ylabel("error, 20 to 200 kHz")
+    for axes in (upper, lower):
+        axes.grid(True, which="both", alpha=0.4)
+    upper.legend(fontsize="small")
+    save(figure, lower, args.out / "pwm_spectrum.png", path)
+
+
+def powerup(args):
+    path, rows = record_rows("powerup_*.csv", "make powerup")
+    series = {name: rows[rows["series"] == name] for name in ("transimpedance_ohm", "out_transistors_v", "out_model_v")}
+    for name, part in series.items():
+        if part.size < 2:
+            raise MissingInput(f"{path} has no {name} series")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE_IN, dpi=DPI, layout="constrained")
+    part = series["transimpedance_ohm"]
+    upper.plot(part["time_s"] * 1e3, part["value"], color="C0", label="model, tt")
+    upper.set_xlabel("time from the start of the supply ramp (ms)")
+    upper.set_ylabel("transimpedance (ohm)")
+    upper.set_title("Power-up with a full-scale 100 kHz primary current")
+    for name, style, label in (("out_transistors_v", "-", "transistors"), ("out_model_v", "--", "model")):
+        part = series[name]
+        lower.plot(part["time_s"] * 1e6, part["value"], style, label=label)
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("out (V), first 100 us")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.4)
+    upper.legend(fontsize="small")
+    save(figure, lower, args.out / "powerup.png", path)
+
+
 FIGURES = {
     "transimpedance": transimpedance,
     "phase_lag": phase_lag,
     "noise_density": noise_density,
     "thd_amplitude": thd_amplitude,
     "trim_codes": trim_codes,
+    "pwm_spectrum": pwm_spectrum,
+    "powerup": powerup,
 }
 
 
