@@ -426,6 +426,17 @@ Rfb found this way agree with ten of the kit's units within 0.03% at every corne
        20 kHz pulled the fit, and the coil loses about 4% of its current into Rf/A
      - A0 at 10 Hz, the dominant pole set by the gain at 100 kHz, the second pole by
        the phase above 1 MHz; 0.04 to 0.07%
+   * - Amplifiers with no input range
+     - Power-up's first 100 us against the transistors (make powerup): the model's
+       TIA followed the signal while the transistors' sat at its rail
+     - With vmid_tia still near 0 V, the nfet pair's tail has no headroom
+     - An input floor, fitted as the lowest reference that each cell follows within
+       20 mV (TIA 0.27 to 0.39 V, amplifiers 0.33 to 0.46 V over the corners)
+   * - The input floor cutting stage one off entirely
+     - make trim-stats: 233 of 3000 model parts found no operating point, and ngspice's
+       transient fallback left vmid_tia near 0 V
+     - From a guess near ground the floor took the gain away, so Newton lost the loop
+     - A thousandth of the stage is kept below the floor
    * - Overload as a 2 mA step straight into iin
      - No comparison: the transistor chain rang before the step
      - With iin open the TIA loop has no margin (below)

@@ -68,7 +68,7 @@ COMPARE_STEP = 20e-9
 BIAS_START = 20e-6
 
 # trim statistics: parts spread evenly between the corners, all at 25 C
-PARTS = 5000
+PARTS = 3000
 SEED = 1
 TRIM_TEMP = 25.0
 SUPPLY = (1.62, 1.98)
@@ -824,6 +824,7 @@ def trim_stats(args):
         f"Trimmed into both windows (gain {GAIN:g} ohm +/-{100 * procedure.GAIN_WINDOW:g}%, lag {LAG:g} "
         f"+/-{procedure.LAG_WINDOW:g} degrees): {share(trimmed)}.",
         f"Gain window met: {share(gain_met)}. Phase window met: {share(phase_met)}.",
+        f"Of the {len(done)} parts whose every shot simulated, {len(trimmed)} trimmed into both windows.",
         "Status of every part: " + ", ".join(f"{name} {number}" for name, number in sorted(statuses.items())) + ".",
         f"Trimmed with a spare code each way: {share(spare)}.",
         *[f"Parts that failed with '{reason}': {number}." for reason, number in sorted(reasons.items())],

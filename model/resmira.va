@@ -15,11 +15,13 @@
 // c1 (A0, dominant pole, slew = imax1/c1), clamped near the rails so it can't wind up;
 // stage two is the second pole; the output follows it within the swing through rout.
 // A current limit at the output as well stalled the operating point, so slew is the only limit.
-// The nfet pair's tail starves with its inputs below vcm_min, and stage one's current with it.
+// The nfet pair's tail starves with its inputs below vcm_min, and stage one with it. A
+// thousandth of it is kept, so Newton still sees the loop from a guess near ground.
 `define AMPLIFIER(vp, vn, s1, s2, o, a0, f1, f2, slew, swing_lo, swing_hi, rout, vcm_min) \
-    gm1 = (a0)/`R_STAGE1; \
+    tail = `FLOOR + (1.0 - `FLOOR)*0.5*(1.0 + tanh((V(vp, vss) - (vcm_min))/`W_INPUT)); \
+    gm1 = tail*(a0)/`R_STAGE1; \
     c1 = 1.0/(`M_TWO_PI*(f1)*`R_STAGE1); \
-    imax1 = (slew)*c1*0.5*(1.0 + tanh((V(vp, vss) - (vcm_min))/`W_INPUT)); \
+    imax1 = tail*(slew)*c1; \
     lo = V(vss) + (swing_lo); \
     hi = V(vdd) - (swing_hi); \
     I(s1, vss) <+ -imax1*tanh(gm1*V(vp, vn)/(imax1 + `I_LEAK)) + V(s1, vss)/`R_STAGE1 + c1*ddt(V(s1, vss)); \
@@ -33,6 +35,7 @@
 `define W_CLAMP 0.01
 `define W_INPUT 0.02
 `define I_LEAK 1.0e-15
+`define FLOOR 1.0e-3
 
 module resmira_coil(pri, iin);
     inout pri, iin;
@@ -131,7 +134,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     parameter real c_aa = 2.2883e-13 from [0:inf);
     parameter real c_adc = 2e-12 from [0:inf);
 
-    real supply, gm1, c1, imax1, lo, hi, kt4;
+    real supply, tail, gm1, c1, imax1, lo, hi, kt4;
     real g_ladder, c_phase;
 
     analog begin
