@@ -1,6 +1,7 @@
 """Datasheet figures, drawn from a sign-off run's folder and the records in runs/."""
 
 import argparse
+import csv
 import json
 import subprocess
 import sys
@@ -198,6 +199,31 @@ def powerup(args):
     save(figure, lower, args.out / "powerup.png", path)
 
 
+def trim_statistics(args):
+    path = newest_record("trim_stats_*.csv", "make trim-stats")
+    with path.open(newline="") as handle:
+        parts = list(csv.DictReader(handle))
+    trimmed = [part for part in parts if part["status"] == "trimmed"]
+    if len(trimmed) < 2:
+        raise MissingInput(f"{path} holds fewer than two trimmed parts")
+    done = {name: np.array([float(part[name]) for part in trimmed])
+            for name in ("gain_code", "phase_code", "gain_error_pct", "lag_error_deg")}
+    figure, (codes, residuals) = plt.subplots(1, 2, figsize=SIZE_IN, dpi=DPI, layout="constrained")
+    codes.hist2d(done["gain_code"], done["phase_code"], bins=[np.arange(-0.5, 64), np.arange(-0.5, 16)], cmin=1,
+                 cmap="viridis")
+    codes.set_xlabel("gain code")
+    codes.set_ylabel("phase code")
+    codes.set_title(f"Codes, {len(trimmed)} of {len(parts)} parts trimmed")
+    residuals.plot(done["gain_error_pct"], done["lag_error_deg"], ".", markersize=2, color="C0", label="after trim")
+    residuals.add_patch(plt.Rectangle((-0.5, -0.3), 1.0, 0.6, fill=False, color="C3", label="windows"))
+    residuals.set_xlabel("gain error (%)")
+    residuals.set_ylabel("lag error (deg)")
+    residuals.set_title("Residuals")
+    for axes in (codes, residuals):
+        axes.grid(True, alpha=0.4)
+    save(figure, residuals, args.out / "trim_statistics.png", path, "x-small")
+
+
 FIGURES = {
     "transimpedance": transimpedance,
     "phase_lag": phase_lag,
@@ -206,6 +232,7 @@ FIGURES = {
     "trim_codes": trim_codes,
     "pwm_spectrum": pwm_spectrum,
     "powerup": powerup,
+    "trim_statistics": trim_statistics,
 }
 
 

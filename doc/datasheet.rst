@@ -1,0 +1,621 @@
+Resmira datasheet
+=================
+
+Resmira is a current-sense front end for a Rogowski coil, built on SKY130 for
+inverter and ultrasonic-drive controllers. The coil drives a virtual ground, so its
+own inductance integrates di/dt and the chain needs no integrator. A transimpedance
+amplifier (TIA) with a trimmed res_high_po ladder sets the transimpedance to 1250 ohm.
+A band-pass phase stage with a trimmed MIM bank sets a lag of 5.71 degrees at 100 kHz,
+which matches the companion voltage channel. An inverting driver with an anti-alias
+pole feeds the ADC's 2 pF sample capacitor. Full scale is 0.4 A peak in the primary,
+which is 0.4 mA in the coil's secondary and 0.5 V peak at the output.
+
+Resmira runs from one supply of 1.62 to 1.98 V over -40 to 105 C and draws about
+2.0 mA. Both trims are static pins, set once at production test by the procedure in
+trim/.
+
+Block diagram
+-------------
+
+::
+
+    i_p --> coil 1:1000          47 uF          tia                phase               driver         R_aa
+    (bench) 50 uH, 1 ohm, 100 pF --||-- iin --> [ OTA + ladder ] -+-> [ HP in, RC fb ] -+-> [ x(-1) ] -+-/\/\--+--> out
+                                                 g5..g0            |   p3..p0 (bank)   |              |        |
+                                                 Cf                tia_out             ph_out         drv    C_aa + ADC 2 pF
+    bias --> 10 uA to each amplifier     vmid --> phase, driver     vmid_tia (30 Mohm, 200 pF) --> TIA only
+
+The transimpedance is H = V(out) / (I_p / 1000), measured with the bench coil between
+the primary current and iin. The lag is 180 degrees less the phase of H. Both figures
+include the coil's own low corner and the current that the coil loses into the TIA's
+input impedance, and the production trim calibrates both.
+
+The bias cell is a beta multiplier with a start-up branch and gives 10 uA to each
+amplifier. The mid-rail cell divides the supply with res_high_po and filters it with
+MIM capacitors. A second RC section (vmid_tia) feeds the TIA alone, because any signal
+on the TIA's reference is multiplied by its noise gain. The phase stage has a 2 kHz
+high-pass input and a feedback RC pole whose capacitance is the trim bank.
+
+Pins
+----
+
+The pins are those of the subcircuit resmira in spice/resmira.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     - Ground and substrate
+   * - iin
+     - analog input
+     - Coil secondary, through the external 47 uF blocking capacitor. The TIA holds it
+       at vmid_tia, about half the supply.
+   * - out
+     - analog output
+     - To the ADC, 0.5 V peak at full scale about half the supply. The anti-alias RC is
+       inside, and the load is the ADC's 2 pF.
+   * - g5 g4 g3 g2 g1 g0
+     - static input
+     - Gain trim code, active high, g5 the most significant bit. A high bit adds its
+       branch's conductance to the ladder, so a higher code gives less gain.
+   * - p3 p2 p1 p0
+     - static input
+     - Phase trim, active low, p3 the most significant bit. A low bit switches its bank
+       units in, so the phase code is 15 less the pin value, and a higher code gives
+       more lag.
+
+The trim pins carry no logic and must be tied to vdd or vss. The nominal codes, which
+give 1250 ohm and 5.71 degrees at the typical corner, are gain 28 and phase 6
+(benches/codes.spice).
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table below comes from one run of ``signoff run
+signoff/resmira.toml`` by ``make test`` at commit 92f4d2f, which ended SIGNOFF PASS
+with every binding row met. In every row the TIA is its extracted layout (Magic,
+C only, fingers merged by layout/merge.py) and the other blocks are their xschem
+schematics with estimated wire loads. The sign-off tool's own table calls such a mixed
+run "on the schematic". The bench that makes each row is named in parentheses.
+
+Min and Max are the least and greatest figure over every corner, condition, code and
+mismatch sample that the row covers. Typ is the figure at tt. Where a row has several
+points at tt it gives their range, and for mismatch samples it gives the median (the
+mean for offset). A row that the specification judges at one corner only has no Min or
+Max. Gain and phase are judged after trim at each point's own process, supply and
+temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 11 8 9 8 6 8 10
+
+   * - Row
+     - Conditions (bench)
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - From
+     - Status
+   * - gain
+     - Transimpedance at 100 kHz after trim, 25 C, 1.62 V and 1.98 V (trim)
+     - 1243.75 to 1256.25
+     - 1249.1
+     - 1249.1 and 1251.7
+     - 1252.2
+     - ohm
+     - extracted TIA
+     - met
+   * - phase
+     - Lag behind inversion at 100 kHz after trim (trim)
+     - 5.41 to 6.01
+     - 5.703
+     - 5.737
+     - 5.737
+     - deg
+     - extracted TIA
+     - met
+   * - flatness
+     - Largest gain deviation from 20 kHz to 200 kHz against 100 kHz, after trim (trim)
+     - at most 0.5
+     - 0.141
+     - 0.165
+     - 0.196
+     - dB
+     - extracted TIA
+     - met
+   * - noise
+     - Output noise from .noise, integrated from 20 kHz to 1 MHz (noise)
+     - at most 180
+     - 127.8
+     - 134.9
+     - 141.1
+     - uV rms
+     - extracted TIA
+     - met
+   * - thd
+     - 0.5 V peak at the output, 100 kHz, 1.62 V (thd)
+     - at most -54
+     - -66.6
+     - -66.3
+     - -65.8
+     - dBc
+     - extracted TIA
+     - met
+   * - trim_coverage
+     - Spare codes each way after trim, ss_cold at 1.62 V, -40 C and 105 C, 30
+       mismatch samples each (trim)
+     - at least 1
+     - 1
+     - not run at tt
+     - 2
+     - codes
+     - extracted TIA
+     - met
+   * - supply
+     - Supply current with a full-scale 100 kHz input, tt only (supply)
+     - at most 3.6
+     -
+     - 2.02
+     -
+     - mA
+     - extracted TIA
+     - met
+   * - model_agreement
+     - Model against transistors, gain at 100 kHz through the bench coil, nominal
+       codes (model)
+     - -0.5 to 0.5
+     - +0.040
+     - +0.049
+     - +0.066
+     - \%
+     - model against extracted TIA
+     - met
+   * - drift (stretch)
+     - Gain change from a 25 C trim to -40 C and 105 C (drift)
+     - -2 to 2
+     - -2.72
+     - -2.72 and +4.45
+     - +4.45
+     - \%
+     - extracted TIA
+     - missed
+   * - psrr (stretch)
+     - Supply rejection at 100 kHz, nominal codes (psrr)
+     - at least 40
+     - 19.8
+     - 20.2
+     - 20.3
+     - dB
+     - extracted TIA
+     - missed
+   * - offset (stretch)
+     - Output offset before trim, mean and 3 sigma of 30 mismatch samples at tt (offset)
+     - none
+     - -8.41
+     - -0.42
+     - +7.57
+     - mV
+     - extracted TIA
+     - measured
+   * - function_typical
+     - Transimpedance at 100 kHz and full scale, nominal codes, whole circuit in
+       transient, tt only (chain)
+     - 1212.5 to 1287.5
+     -
+     - 1245.1
+     -
+     - ohm
+     - extracted TIA
+     - met
+   * - function
+     - The same at every corner (chain)
+     - 1050 to 1450
+     - 1136.1
+     - 1245.1
+     - 1337.5
+     - ohm
+     - extracted TIA
+     - met
+   * - tia_stability
+     - TIA phase margin with the bench coil, gain codes 0, 34 and 63 (stability)
+     - at least 45
+     - 62.4
+     - 64.3 to 66.5
+     - 66.5
+     - deg
+     - extracted TIA
+     - met
+   * - phase_stability
+     - Phase stage phase margin, phase codes 0, 7 and 15 (stability)
+     - at least 45
+     - 84.2
+     - 87.4 to 97.2
+     - 97.2
+     - deg
+     - extracted TIA
+     - met
+   * - driver_stability
+     - Driver phase margin with the anti-alias pole and 2 pF (stability)
+     - at least 45
+     - 68.9
+     - 74.1
+     - 77.4
+     - deg
+     - extracted TIA
+     - met
+   * - startup
+     - Bias settling within 1% after a 10 us supply ramp from 0 V (startup)
+     - at most 50
+     - 8.58
+     - 9.04
+     - 10.4
+     - us
+     - extracted TIA
+     - met
+   * - ladder_dnl
+     - Largest gain-step error of the trim ladder, 30 mismatch samples at tt (ladder)
+     - at most 0.5
+     - 0.018
+     - 0.085
+     - 0.246
+     - LSB
+     - extracted TIA
+     - met
+   * - trim_spare_25c
+     - Spare codes each way after trim at 25 C, 1.62 V and 1.98 V, every corner, the
+       project's own row (trim)
+     - at least 1
+     - 2
+     - 6
+     - 6
+     - codes
+     - extracted TIA
+     - met
+
+The corners are those of the specification. Each row holds at every corner that it
+names, over the conditions and samples in its Conditions column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - fast
+     - 1.98
+     - 105
+     - low
+
+Typical performance
+-------------------
+
+The figures below are drawn by doc/plots.py (``make plots``), which reads the files
+that the benches leave in a sign-off run's folder and the records in runs/. All of
+them are from the extracted TIA with the other blocks as schematics. The layout picture
+is drawn by layout/plot.py.
+
+.. figure:: transimpedance.png
+
+   Transimpedance with the bench coil at each corner's own supply and temperature, at
+   the nominal codes and after trim. From the trim bench's sweeps in the make test
+   run at 92f4d2f.
+
+After trim the three corners lie within 0.3% of each other at 100 kHz and fall by 3 dB
+between 0.8 and 0.95 MHz. Before trim ss_cold is 7% above 1250 ohm and ff_hot 9% below,
+which is the spread that the gain ladder takes out.
+
+.. figure:: phase_lag.png
+
+   Phase lag behind inversion, from the same sweeps. At 20 kHz the chain leads (negative
+   lag) because of the coil's corner and the 2 kHz high-pass.
+
+.. figure:: noise_density.png
+
+   Output noise density with the bench coil at the nominal codes, from the noise bench
+   in the make test run at 92f4d2f. The integrals are those of the noise row.
+
+The density falls with frequency because the TIA's noise gain is about Rf over the
+coil's reactance (about 200 at 20 kHz and 40 at 100 kHz).
+
+.. figure:: thd_amplitude.png
+
+   THD over harmonics 2 to 6 against output amplitude at 100 kHz and 1.62 V, at each
+   corner's process and temperature. From ``make thd-sweep`` at 293a1ec with
+   uncommitted changes (runs/thd_sweep_293a1ec-dirty.md).
+
+THD stays below -65 dBc up to full scale and reaches -59.1 dBc at 0.6 V peak (ff_hot),
+20% beyond full scale.
+
+.. figure:: trim_codes.png
+
+   Trimmed gain and phase codes of every trim in the make test run at 92f4d2f, the 30 mismatch
+   samples at ss_cold (1.62 V, -40 C and 105 C) among them. The axes span the full
+   code ranges.
+
+The gain codes run from 2 (ff_hot, 25 C) to 61 (ss_cold, 105 C) and the phase codes
+from 1 (ss_cold, 105 C) to 13 (ff_hot, 25 C), so every trimmed point keeps a spare code
+each way.
+
+Trim
+----
+
+The tester (trim/) puts two tones into the primary through the coil, 0.2 A at 100 kHz
+and 0.1 A at 400 kHz, starting at a zero crossing of both. The coil loop rings after the
+first edge, so it fits both tones together with an offset and a slope over five cycles
+of 100 kHz from 20 us on. Each such capture is a shot.
+
+The procedure runs as follows:
+
+1. A shot at the nominal codes (gain 28, phase 6).
+2. A shot with the gain code moved by 16 and one with the phase code moved by 6, each
+   toward the middle of its range.
+3. A fit of the chain near the trimmed point. The ladder is linear in conductance, so
+   1/H is a straight line in the gain code. The bank is linear in capacitance, so the
+   phase-stage pole at the tone is ``x = a (9 + p)`` for phase code p, with C0 worth
+   nine bank units. For gain code g the fit is ``1/|H| = (alpha + beta g) sqrt(1 + x^2)``
+   and ``lag = lag0 + gamma (g - g_ref) + atan(x)``.
+4. Both codes solved together from the fit (the two equations are coupled, so we
+   alternate between them), then rounded and held inside their ranges.
+5. A verify shot at the solved codes, and one at the neighbouring codes toward each
+   residual. The shot whose worse error, as a share of its window, is least is kept.
+
+The windows are 1250 ohm within 0.5% and 5.71 degrees within 0.3 degrees. A phase code
+that saturates keeps the gain result and says so in the record. Production trims at
+25 C, and the row trim_spare_25c holds every corner at that temperature to a spare code
+each way.
+
+The trim record is JSON, one per part:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key
+     - Contents
+   * - conditions
+     - What the tester knew of the point (corner, process, vdd, temp, seed)
+   * - status
+     - trimmed, phase out of range, gain missed or phase missed
+   * - codes
+     - The gain and phase codes set
+   * - solved
+     - The real-valued codes from the fit
+   * - before, after
+     - Gain (ohm) and lag (deg) at 100 kHz and 400 kHz and the fit's residual (%), at
+       the nominal codes and at the codes set
+   * - windows_met
+     - Whether each window is met
+   * - spare_codes
+     - Codes left beyond the set ones in the nearer direction, over both trims, or null
+       where a window was missed
+   * - model
+     - alpha, beta, a, lag0, gamma and g_ref of the fit
+   * - shots
+     - Every shot in order, with its codes and the same figures as before and after
+   * - notes
+     - Saturated codes, with the solved and set values
+
+As an example, the sign-off run's trim at tt measured 1245.2 ohm and 5.732 degrees at
+the nominal codes, solved 27.25 and 5.94, and kept gain code 27 with phase code 6
+(1251.6 ohm, 5.737 degrees, six spare codes). ``make trim`` trims one simulated part at
+the typical corner from the schematics and prints its record.
+
+Start-up and power-up
+---------------------
+
+The startup row ramps the supply from 0 V in 10 us and waits until every bias current
+stays within 1% of its final value. Counted from the start of the ramp, the bias has
+settled after 8.58 us at ff_hot, 9.04 us at tt and 10.4 us at ss_cold, against at most
+50 us.
+
+The signal path takes far longer than the bias. vmid_tia rises with its 6 ms filter,
+and until the 47 uF blocking capacitor has charged to it through the ladder, the TIA
+sits at its upper rail and passes no signal. On the model at tt (``make powerup``,
+runs/powerup_d5b71df-dirty.md), with a full-scale 100 kHz primary current running
+from the start of a 10 us supply ramp, the transimpedance is within 0.5% of its
+settled 1245.8 ohm from 48.0 ms on. Allow 50 ms after power-up before the output is
+used, and more at ss_cold, where the ladder's resistance is about 7% higher.
+
+.. figure:: powerup.png
+
+   Power-up on the model at tt: the transimpedance fitted over each 100 us, and the
+   first 100 us of the output on the model and on the transistors (TIA extracted) with
+   the same ramp and current. Drawn by doc/plots.py from runs/powerup_d5b71df-dirty.csv.
+
+Over the first 100 us the model leaves out the bias start-up, so its output differs
+from the transistors' by up to 0.97 V during the ramp and 0.21 V after 20 us. Both
+TIAs are held off by vmid_tia, which is still below 10 mV, and the model's input floor
+(0.33 V at tt) is fitted to the transistors' own.
+
+Application notes: the coil
+---------------------------
+
+The coil's resistance R and inductance L set a low corner at f_c = R / (2 pi L). Above
+it the coil current is flat, and at a frequency f it leads by atan(f_c / f). R includes
+the blocking capacitor's ESR and the TIA's input resistance R_f / A_0. For the bench
+coil (50 uH, 1 ohm) f_c is 3.18 kHz, and the lead at 100 kHz is 1.82 degrees. The ESR
+(10 mohm) and R_f / A_0 (about 0.1 ohm for a 1.3 kohm ladder at an A_0 of 82 dB) raise
+the corner towards 3.5 kHz and the lead towards 2.0 degrees. The trim calibrates this
+lead together with the rest of the chain, so its exact value matters only through the
+trim range.
+
+The blocking capacitor resonates with the coil near 3.3 kHz. At 100 kHz its reactance
+is 0.034 ohm against the coil's 31.4 ohm, so it hardly moves the figures there.
+The coil's 100 pF of self-capacitance resonates with L at 2.25 MHz. Above that the TIA
+sees a capacitive source, and Cf sets its phase margin, so a coil with more
+self-capacitance must be checked with the stability bench.
+
+As an example, take a coil of 100 uH and 3 ohm with the same 1000 turns. Its corner is
+4.77 kHz and its lead at 100 kHz is 2.73 degrees, 0.91 degrees more than the bench
+coil. The phase bank must add that as lag, about two of its steps. With the bench coil
+the fast corner at 25 C already trims to phase code 13, so this coil would push that
+end to code 15 with no spare code, and C0 would have to be re-centred first. A
+different turns ratio scales H by 1000 over the turns, and the gain ladder's reach of
+about 1.39 is spent on the process corners, so it can't absorb one. To check a coil,
+change benches/coil.spice and run the trim and stability benches at every corner.
+
+Model agreement
+---------------
+
+model/resmira.va is a Verilog-A model of the bench coil and the front end for OpenVAF
+(``make model`` compiles it for ngspice). It has the same pins as the subcircuit
+resmira and carries the ADC's 2 pF itself. Each amplifier is two RC sections with its
+A0, dominant and second poles, a slew limit, an input floor and an output clamped near
+the rails. The ladder and the bank are tables of conductance and capacitance per bit,
+and the TIA's input noise (white and flicker), vmid_tia and the phase stage's resistors
+carry noise sized from .noise. The model bench (model/fit.py) takes every parameter
+from block simulations at the corner, writes them as a model card, and then runs the
+model and the transistors side by side. The figures below are from the make test run
+at 92f4d2f, with the TIA extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistors, gain at 100 kHz (ohm)
+     - 1245.2
+     - 1337.1
+     - 1136.2
+   * - Model, gain at 100 kHz (ohm)
+     - 1245.8
+     - 1338.0
+     - 1136.7
+   * - gain_error_pct (row model_agreement)
+     - +0.049
+     - +0.066
+     - +0.040
+   * - Lag, model less transistors (deg)
+     - +0.009
+     - +0.012
+     - +0.031
+   * - Output noise 20 kHz to 1 MHz, transistors and model (uV)
+     - 135.2, 131.0
+     - 127.9, 124.3
+     - 141.7, 136.8
+   * - Recovery after a 5x overload, transistors and model (us)
+     - 57.3, 56.8
+     - 54.1, 56.8
+     - 56.1, 55.8
+
+The overload check sends three cycles of 100 kHz at five times full scale through the
+bench coil. Both TIAs clip, the blocking capacitor charges while the virtual ground is
+lost, and the output comes back to rest over the next 55 us or so. That is the same
+mechanism that sets the power-up time, and the model follows it within 3 us.
+
+Long records
+------------
+
+Records too long for a sign-off run come from the model, each from its own make target
+(``make pwm``, ``make powerup``, ``make trim-stats``), which leaves a CSV, a PNG and a
+short table under runs/ named by the commit it ran at. Power-up is above.
+
+PWM spectrum
+~~~~~~~~~~~~
+
+The primary current is the ripple of an inductive load switched at 20 kHz with 35%
+duty (0.2 A peak about its mean) on a 1 kHz load current of 0.2 A peak, 0.4 A peak in
+all, with harmonics of 20 kHz past 1 MHz. The model at tt and the nominal codes runs
+12 ms, and the last 10 ms give the spectrum (runs/pwm_d5b71df-dirty.md). The ideal is
+the companion channel's response, 1250 ohm and a 1 MHz pole (5.71 degrees at 100 kHz).
+
+.. figure:: pwm_spectrum.png
+
+   Output lines against the ideal, and the error of each harmonic from 20 to 200 kHz.
+   Drawn by doc/plots.py from runs/pwm_d5b71df-dirty.csv.
+
+At 100 kHz the error is -0.33% and +0.03 degrees. Over the band the gain stays within
+0.16 dB of its 100 kHz value, and the phase error runs from -13.8 degrees at 20 kHz
+(the coil's corner and the 2 kHz high-pass lead there) to +4.3 degrees at 200 kHz,
+where the phase stage's pole lags more than a 1 MHz pole would. The specification
+judges phase at 100 kHz only. The TIA stays linear throughout (0.61 to 1.17 V).
+
+Trim statistics
+~~~~~~~~~~~~~~~
+
+``make trim-stats`` trims 3000 model parts at 25 C with the product's procedure
+(trim/procedure.py), each shot an AC analysis of the model at the two test tones
+(runs/trim_stats_d5b71df-dirty.md, seed 1). Each part draws its process position
+between the ss_cold, tt and ff_hot fits, its supply between 1.62 and 1.98 V, the
+res_high_po film within 12.5% and the MIM film within -14.1 to +15.4%, all uniformly
+between their ends, so the shares describe coverage of the corners rather than a
+production yield. Mismatch is drawn at the size that the 30-sample runs show (ladder
+bits, bank units, 0.53% of gain and 0.028 degrees of lag).
+
+.. figure:: trim_statistics.png
+
+   Trimmed codes and residuals of the 3000 parts. Drawn by doc/plots.py from
+   runs/trim_stats_d5b71df-dirty.csv.
+
+Every part trimmed into both windows with a spare code each way. The gain codes used
+run from 1 to 55 and the phase codes from 1 to 13. After trim the gain error has a
+standard deviation of 0.157% (worst -0.469%) and the lag error 0.123 degrees (worst
+0.261 degrees). An earlier run at b3ea59b lost 233 of 3000 parts to a model that found
+no operating point; that run is kept in runs/ and the cause in doc/design_notes.rst.
+
+Known limits
+------------
+
+Gain drift is a stretch row and is missed. After a trim at 25 C the gain moves by
+-2.72% at -40 C and +4.45% at 105 C at tt, against 2%, and the other corners are within
+0.06 points of these. Every resistor that sets the gain is one res_high_po film, so the
+gain follows that film's temperature coefficient. A system that needs the gain within 2% over
+temperature must correct it from a temperature reading of its own.
+
+Supply rejection is a stretch row and is missed. It is 19.8 to 20.3 dB at 100 kHz
+against 40 dB, so 10 mV of ripple on vdd at 100 kHz gives about 1 mV at the output.
+The diagnosis bench psrr_split puts it on the TIA's own supply rejection, which its
+noise gain of about 40 at 100 kHz multiplies. The supply must be filtered to suit.
+
+One crossed corner runs out of trim range. At ss with resistors and capacitors low,
+1.62 V, the 25 C trims end on gain code 0 and phase codes 14 and 15, so
+trim_spare_25c reads 0, and at -40 C the gain can't be trimmed (1211 ohm at code 0).
+The ladder's reach and the 4-bit bank's span are short of what the crossed corners need
+with a spare code each way. This was found by ``make crossed`` at 97ffb28
+(runs/crossed.md) and is listed in signoff/pending.
+
+The TIA is not stable with iin open. With no coil and blocking capacitor at iin, its
+loop has a phase margin of -53 degrees at tt and oscillates near 170 MHz (Tian probe,
+outside CI; doc/design_notes.rst). Keep the coil connected whenever the supply is on.
+No row of the specification covers an open input.
+
+The output offset is not trimmed. Before trim it is -0.42 mV on average with a 3 sigma
+spread of 8.0 mV over 30 mismatch samples at tt.
+
+Layout
+------
+
+.. figure:: tia_layout.png
+
+   The TIA cell (OTA, gain ladder and Cf), 305.5 x 254.9 um, drawn by layout/plot.py
+   from build/layout/tia.gds.
+
+layout/tia.tcl draws the TIA from the kit's own PCells in Magic. The input pair is four
+16-finger blocks in an ABBABAAB pattern with dummies, the 68 ladder units stand in one
+mirrored row with two dummies at each end, and Cf is a 4 x 4 MIM array away from the
+pair. The other blocks are not drawn yet and are simulated as schematics.

@@ -23,8 +23,8 @@ and the production trim calibrates both.
 
 ## Results
 
-Every figure below comes from `make test`, run by .ci/run on a clean clone at commit
-eda5343, which runs `signoff run` on signoff/resmira.toml and signoff/tia.toml. In
+Every figure below comes from `make test` at commit 92f4d2f, which runs `signoff run`
+on signoff/resmira.toml and signoff/tia.toml. In
 every whole-chain row the TIA is its extracted layout (Magic, C only) and the other
 blocks are their xschem schematics with estimated wire loads; the tool's table calls
 such a mixed run "on the schematic". Each row holds at every corner that it names (tt 1.8 V 27 C; ss_cold 1.62 V
@@ -41,7 +41,7 @@ at each point's own conditions.
 | thd, dBc | at most -54 | -65.8 | ff_hot, 1.62 V | met, extracted TIA | thd, 1.62 V |
 | trim_coverage, codes | at least 1 | 1 | ss_cold, 105 C, 1.62 V | met, extracted TIA | trim, 30 samples at -40 C and 105 C |
 | supply, mA | at most 3.6 | 2.023 | tt | met, extracted TIA | supply |
-| model_agreement, % | -0.5 to 0.5 | none | | pending: no model yet | |
+| model_agreement, % | -0.5 to 0.5 | +0.066 (least +0.040) | ss_cold | met, model against extracted TIA | model |
 | drift, % (stretch) | -2 to 2 | +4.45 (least -2.72) | tt, 105 C | unmet, extracted TIA; listed in signoff/pending | drift, -40 C and 105 C |
 | psrr, dB (stretch) | at least 40 | 19.8 | ff_hot | unmet, extracted TIA; listed in signoff/pending | psrr |
 | offset, mV (stretch) | none | -8.4 to +7.6 | tt, mean and 3 sigma | measured, extracted TIA | offset, 30 samples |
@@ -55,17 +55,23 @@ at each point's own conditions.
 | trim_spare_25c, codes (own row) | at least 1 | 2 | ss_cold, 25 C | met, extracted TIA | trim, 25 C, both supply ends |
 | tia: tia_stability, deg | at least 45 | 57.7 | ff_hot, code 63 | met, extracted TIA alone | tia_loop, codes 0, 34, 63 |
 
-signoff/resmira.toml ends SIGNOFF OPEN: every binding row is met except
-model_agreement, which waits for the model. signoff/tia.toml ends SIGNOFF PASS: DRC
-clean in KLayout's deck and in Magic's full rules, LVS matched (109 devices, 13 ports),
-and its planted fault caught. signoff/pending lists every open item, the parts not
-built yet among them (the model, the datasheet and the second planted circuit fault).
+signoff/resmira.toml ends SIGNOFF PASS, with both planted circuit faults caught (the
+vmid_tia filter caps moved onto vmid, by the noise row; the bank's units at half area,
+by the phase row, which the model bench's bank_unit_ff also shows at 30.1 fF against
+59.0). signoff/tia.toml ends SIGNOFF PASS: DRC clean in KLayout's deck and
+in Magic's full rules, LVS matched (109 devices, 13 ports), and its planted fault
+caught. signoff/pending lists what is still open: the two stretch rows that are missed
+and one crossed corner.
 
 The trims of that run use gain codes 2 (ff, 25 C) to 61 (ss, 105 C, worst of 30
 samples) and phase codes 1 (ss, 105 C) to 13 (ff, 25 C), so every trimmed point keeps a
 spare code each way. Crossed corners, outside CI, are in runs/crossed.md (`make crossed`);
 one of them, ss with resistors and capacitors low, runs out of both codes and is listed
-in signoff/pending.
+in signoff/pending. With iin open (no coil) the TIA is not stable, which no row covers;
+doc/design_notes.rst has the figures.
+
+Resmira has no logic (the trim bits are static pins), so there is no RTL, digital
+flow or logic fault.
 
 ## Blocks
 
@@ -103,6 +109,26 @@ each device's parallel fingers while keeping every node's junction area, which m
 each trim shot five times faster than one device a finger for the same loop margin
 within 0.02 degrees. The picture is written by layout/plot.py from build/layout/tia.gds.
 
+## Model
+
+model/resmira.va is a Verilog-A model of the bench coil and the front end for OpenVAF,
+with the pins of resmira. Its amplifiers are RC sections with A0, two poles, a slew
+limit, an input floor and outputs clamped near the rails; the ladder and bank are
+tables per bit; the TIA input, vmid_tia and the phase stage's resistors carry noise.
+The model bench (model/fit.py) fits every parameter from block simulations at the
+corner and then runs model and transistors side by side: at 100 kHz the gain agrees
+within 0.07% and the lag within 0.03 degrees at every corner, the output noise within
+4%, and the recovery from a fivefold overload within 3 us. The long records run on the
+model, outside CI, and are kept in runs/:
+
+| Record | Target | Result |
+|---|---|---|
+| 20 kHz PWM ripple, 12 ms | `make pwm` | -0.33% and +0.03 degrees against the ideal at 100 kHz; gain within 0.16 dB over 20 to 200 kHz |
+| Power-up with a full-scale input | `make powerup` | within 0.5% of the settled transimpedance from 48.0 ms at tt |
+| Trim statistics, 3000 parts at 25 C | `make trim-stats` | all trimmed into both windows with a spare code each way; gain codes 1 to 55, phase codes 1 to 13 |
+
+doc/datasheet.rst has the curves, drawn by `make plots`.
+
 ## Trim
 
 The tester in trim/ puts 0.2 A at 100 kHz and 0.1 A at 400 kHz into the primary, starting
@@ -120,12 +146,17 @@ make layout   # draws and extracts the TIA into build/layout
 make trim     # trims one simulated part at the typical corner and prints its record
 make test     # pytest, then signoff on every configuration in signoff/
 make crossed  # outside CI: crossed corners, recorded in runs/crossed.md
+make model    # compiles the Verilog-A model into build/model
+make pwm      # outside CI: long records on the model, into runs/ (also powerup, trim-stats)
+make thd-sweep  # outside CI: THD against amplitude, into runs/
+make plots    # datasheet figures from build/signoff/resmira and runs/, into doc/
 ```
 
 The project needs `signoff`, the sign-off command installed on the chip machines,
-with ngspice 45, xschem 3.4.7, Magic 8.3 and the SKY130 kit under PDK_ROOT. Only a
+with ngspice 45, xschem 3.4.7, Magic 8.3, OpenVAF and the SKY130 kit under PDK_ROOT. Only a
 last line of SIGNOFF PASS means signed off. Both targets make their own Python environment in
-build/venv from requirements.txt (numpy, scipy, pytest) and their own $HOME/.xschem.
+build/venv from requirements.txt (numpy, scipy, matplotlib, pytest) and their own
+$HOME/.xschem.
 `make test` took 19 minutes on 8 cores.
 
 Design notes, with every attempt that missed a target, are in doc/design_notes.rst;
