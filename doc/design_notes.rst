@@ -449,6 +449,12 @@ the blocking capacitor charged while the virtual ground was lost. This is the me
 of power-up in design review finding 8, and the model follows it within 3 us at every
 corner (model bench).
 
+The second planted circuit fault (tests/faults/capbank_unit_half_area.patch) draws the
+bank's units at half area. On a patched copy the model bench at tt reads bank_unit_ff
+30.1 fF against 59.0 with the same gain agreement (``signoff sim signoff/resmira.toml
+model --corner tt``, outside CI), and the trim at ff_hot ends on phase code 15 at 4.2
+degrees, so sign-off catches it by the phase row.
+
 The TIA with its input open
 ---------------------------
 
