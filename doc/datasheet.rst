@@ -343,8 +343,8 @@ coil's reactance (about 200 at 20 kHz and 40 at 100 kHz).
 .. figure:: thd_amplitude.png
 
    THD over harmonics 2 to 6 against output amplitude at 100 kHz and 1.62 V, at each
-   corner's process and temperature. From ``make thd-sweep`` at 293a1ec with
-   uncommitted changes (runs/thd_sweep_293a1ec-dirty.md).
+   corner's process and temperature. From ``make thd-sweep`` at 5e0486c
+   (runs/thd_sweep_5e0486c.md).
 
 THD stays below -65 dBc up to full scale and reaches -59.1 dBc at 0.6 V peak (ff_hot),
 20% beyond full scale.
