@@ -40,6 +40,7 @@ BANDS = ((20e3, 100e3), (100e3, 1e6))
 
 CORE = "x1 vdd 0 iin tia_out tia_out ph_out ph_out drv drv out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira_core"
 CHIP = "nchip vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 chip"
+OPERATING_POINT_LOST = re.compile(r"(?i)source stepping failed|transient op started")
 
 
 class Bench(tester.Tester):
@@ -57,17 +58,36 @@ class Bench(tester.Tester):
         return self._run(self._deck(name, body))
 
     def model(self, name, card, body):
-        text = "\n".join([
-            f"* {name}", f".temp {self.temp:g}", f".param vdd={self.vdd:g}",
-            f'.include "{ROOT / "benches" / "fixture.spice"}"', card,
-            ".model coil resmira_coil", body, ".end", ""])
-        # load the model before the netlist is read
-        text = text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
-        if f"pre_osdi {OSDI}" not in text:
-            raise ValueError(f"{name}: a model deck needs a .control block")
         path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        return self._run(path)
+        path.write_text(model_deck(name, f".temp {self.temp:g}\n.param vdd={self.vdd:g}", card, body))
+        return checked(name, self._run(path))
+
+
+def model_deck(name, header, card, body):
+    """A model deck: conditions, trim fixture, parameter card and the coil around body."""
+    if ".control\n" not in body:
+        raise ValueError(f"{name}: a model deck needs a .control block")
+    # load the model before the netlist is read
+    body = body.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
+    return "\n".join([f"* {name}", header, f'.include "{ROOT / "benches" / "fixture.spice"}"', card,
+                      ".model coil resmira_coil", body, ".end", ""])
+
+
+def checked(name, text):
+    """A model run's log, unless ngspice lost the operating point.
+
+    ngspice falls back to a short transient when Newton fails, which leaves the slow
+    references near 0 V and gives a wrong operating point without an error.
+    """
+    if OPERATING_POINT_LOST.search(text):
+        raise tester.SimulationError(f"{name}: no DC operating point, ngspice fell back to a transient op")
+    return text
+
+
+def supply_lines(ramp=None):
+    """The supply through 0.5 ohm, steady or ramped from 0 V over ramp seconds."""
+    source = f"pwl(0 0 {ramp:g} {{vdd}})" if ramp else "{vdd}"
+    return [f"vsup vsup 0 {source}", "rsup vsup vdd 0.5"]
 
 
 def codes_line(gcode, pcode):
@@ -126,17 +146,23 @@ def two_pole(frequency, gain):
 
 # transistor simulations
 
+def set_pins(pins, code):
+    """ngspice lines that drive the pins, most significant first, to the bits of code."""
+    return [
+        f"let weight = {2 ** (len(pins) - 1)}",
+        f"foreach pin {' '.join(pins)}",
+        f"  alter @$pin[dc] = supply*(floor({code}/weight) - 2*floor({code}/(2*weight)))",
+        "  let weight = weight/2",
+        "end",
+    ]
+
+
 def code_loop(name, count, pins, active_low, measure):
     """ngspice lines that set the pins to each code in turn and echo one measured value."""
-    top = 2 ** (len(pins) - 1)
     code = f"({count - 1}-$code)" if active_low else "$code"
     return [
         f"foreach code {' '.join(str(code) for code in range(count))}",
-        f"  let weight = {top}",
-        f"  foreach pin {' '.join(pins)}",
-        f"    alter @$pin[dc] = supply*(floor({code}/weight) - 2*floor({code}/(2*weight)))",
-        "    let weight = weight/2",
-        "  end",
+        *[f"  {line}" for line in set_pins(pins, code)],
         *[f"  {line}" for line in measure],
         "  let yr = real(y)",
         "  let yi = imag(y)",
@@ -154,7 +180,7 @@ def chain_ac(bench, gcode, pcode):
     """Open-loop gains of the three amplifiers, the ladder and bank seen in place, the AA pole."""
     body = "\n".join([
         codes_line(gcode, pcode),
-        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        *supply_lines(),
         "isrc 0 iin dc 0 ac 1", CORE, "cadc out 0 2p",
         ".control",
         "let supply = @vsup[dc]",
@@ -166,11 +192,7 @@ def chain_ac(bench, gcode, pcode):
         *code_loop("ladder", GAIN_CODES, GAIN_PINS, False,
                    [f"ac lin 1 {LADDER_FREQUENCY:g} {LADDER_FREQUENCY:g}", "let y = 1/(v(iin) - v(tia_out))"]),
         # back to the nominal gain code, then each phase code at the tone
-        "let weight = 32",
-        "foreach pin " + " ".join(GAIN_PINS),
-        f"  alter @$pin[dc] = supply*(floor({gcode}/weight) - 2*floor({gcode}/(2*weight)))",
-        "  let weight = weight/2",
-        "end",
+        *set_pins(GAIN_PINS, gcode),
         *code_loop("phase", PHASE_CODES, PHASE_PINS, True,
                    [f"ac lin 1 {TONE:g} {TONE:g}",
                     "let y = (v(tia_out) - v(x1.xphase.vg))/(v(x1.xphase.vg) - v(ph_out))"]),
@@ -252,7 +274,7 @@ def clipping(bench, gcode, pcode):
     """TIA output at large input currents either way, and the quiescent supply current."""
     body = "\n".join([
         codes_line(gcode, pcode),
-        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        *supply_lines(),
         "isrc 0 iin dc 0", CORE, "cadc out 0 2p",
         ".control",
         "op",
@@ -304,7 +326,7 @@ def overload_stimulus():
 def overload_transistors(bench, gcode, pcode):
     body = "\n".join([
         codes_line(gcode, pcode),
-        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        *supply_lines(),
         *overload_stimulus(), "xcoil pri iin benchcoil", CORE, "cadc out 0 2p",
         ".options reltol=1e-4",
         f".tran 5n {OVERLOAD_RUN:g} 0 5n",
@@ -317,7 +339,7 @@ def overload_transistors(bench, gcode, pcode):
 def noise_transistors(bench, gcode, pcode, band):
     body = "\n".join([
         codes_line(gcode, pcode),
-        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        *supply_lines(),
         "ipri 0 pri dc 0 ac 1", "xcoil pri iin benchcoil",
         "xdut vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira", "cadc out 0 2p",
         # KLU gives wrong noise in ngspice 45
@@ -334,7 +356,7 @@ def noise_transistors(bench, gcode, pcode, band):
 def transfer_transistors(bench, gcode, pcode):
     body = "\n".join([
         codes_line(gcode, pcode),
-        "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
+        *supply_lines(),
         "ipri 0 pri dc 0 ac 1", "xcoil pri iin benchcoil",
         "xdut vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira", "cadc out 0 2p",
         ".control", f"ac lin 1 {TONE:g} {TONE:g}",
@@ -350,13 +372,9 @@ def card(parameters):
     return "\n".join([".model chip resmira", *lines])
 
 
-def model_supply():
-    return ["vsup vsup 0 {vdd}", "rsup vsup vdd 0.5"]
-
-
 def transfer_model(bench, parameters, gcode, pcode):
     body = "\n".join([
-        codes_line(gcode, pcode), *model_supply(),
+        codes_line(gcode, pcode), *supply_lines(),
         "ipri 0 pri dc 0 ac 1", "ncoil pri iin coil", CHIP,
         ".control", f"ac lin 1 {TONE:g} {TONE:g}",
         "let hr = real(v(out))*1000", "let hi = imag(v(out))*1000", "echo transfer 0 $&hr $&hi", ".endc",
@@ -366,7 +384,7 @@ def transfer_model(bench, parameters, gcode, pcode):
 
 def noise_model(bench, parameters, gcode, pcode, band):
     body = "\n".join([
-        codes_line(gcode, pcode), *model_supply(),
+        codes_line(gcode, pcode), *supply_lines(),
         "ipri 0 pri dc 0 ac 1", "ncoil pri iin coil", CHIP,
         ".control", f"noise v(out) ipri dec 40 {band[0]:g} {band[1]:g} 1", "setplot noise2", "print all", ".endc",
     ])
@@ -378,7 +396,7 @@ def noise_model(bench, parameters, gcode, pcode, band):
 
 def overload_model(bench, parameters, gcode, pcode):
     body = "\n".join([
-        codes_line(gcode, pcode), *model_supply(),
+        codes_line(gcode, pcode), *supply_lines(),
         *overload_stimulus(), "ncoil pri iin coil", CHIP,
         f".tran 5n {OVERLOAD_RUN:g} 0 5n",
         ".control", "run", "linearize v(nchip#tia_out)",
@@ -481,8 +499,8 @@ def main():
     parameters["tia_swing_lo"] = low
     parameters["tia_swing_hi"] = bench.vdd - high
     parameters["tia_vcm_min"], parameters["amp_vcm_min"] = input_range(bench)
-    time, out = overload_transistors(bench, gcode, pcode)
-    slope = np.abs(np.diff(out) / np.diff(time))
+    overload_time, overload_out = overload_transistors(bench, gcode, pcode)
+    slope = np.abs(np.diff(overload_out) / np.diff(overload_time))
     parameters["tia_slew"] = float(np.max(slope))
 
     # noise: the TIA's white and flicker parts from two bands, vmid_tia and the phase
@@ -539,12 +557,12 @@ def main():
     print(f"tia_slew_v_per_us = {parameters['tia_slew'] / 1e6:.4g}")
     print(f"tia_input_floor_v = {parameters['tia_vcm_min']:.4g}")
     print(f"amp_input_floor_v = {parameters['amp_vcm_min']:.4g}")
-    print(f"recovery_transistors_us = {recovery_us(time, out):.4g}")
+    print(f"recovery_transistors_us = {recovery_us(overload_time, overload_out):.4g}")
     print(f"recovery_model_us = {recovery_us(model_time, model_out):.4g}")
-    after = time > OVERLOAD_STOP
-    difference = np.interp(time[after], model_time, model_out) - out[after]
+    after = overload_time > OVERLOAD_STOP
+    difference = np.interp(overload_time[after], model_time, model_out) - overload_out[after]
     print(f"overload_difference_mv = {1e3 * math.sqrt(np.mean(difference ** 2)):.4g}")
-    print(f"overload_top_transistors_v = {np.max(out):.4g}")
+    print(f"overload_top_transistors_v = {np.max(overload_out):.4g}")
     print(f"overload_top_model_v = {np.max(model_out):.4g}")
 
 

@@ -22,11 +22,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from trim import extract, procedure, tester  # noqa: E402
 
-OSDI = ROOT / "build" / "model" / "resmira.osdi"
+import fit  # noqa: E402
+
+OSDI = fit.OSDI
 FIT = ROOT / "build" / "model" / "fit"
 WORK = ROOT / "build" / "model" / "records"
 RUNS = ROOT / "runs"
-FIXTURE = ROOT / "benches" / "fixture.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 SIZE_IN, DPI = (6.0, 4.0), 100
 
@@ -34,8 +35,6 @@ TURNS = tester.TURNS
 FULL_SCALE_A = 0.4
 GAIN, LAG = procedure.TARGET_GAIN, procedure.TARGET_LAG
 NOMINAL = procedure.NOMINAL
-CHIP = "nchip vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 chip"
-OPERATING_POINT_LOST = re.compile(r"(?i)source stepping failed|transient op started")
 
 # the companion voltage channel: an inverting 1 MHz pole, scaled to 1250 ohm at 100 kHz
 COMPANION_POLE = 1e6
@@ -144,10 +143,6 @@ def read_card(path):
     return conditions, parameters
 
 
-def card_text(parameters):
-    return "\n".join([".model chip resmira", *[f"+ {name}={value:.9g}" for name, value in parameters.items()]])
-
-
 def typical_card():
     return FIT / "tt" / "spec" / "model" / "tt" / "resmira_model.spice"
 
@@ -178,23 +173,12 @@ class ModelBench(tester.Tester):
         self.vdd = vdd
 
     def _deck(self, name, body):
-        # the OSDI file must be loaded before ngspice reads the netlist
-        if ".control\n" not in body:
-            raise ValueError(f"{name}: a model deck needs a .control block")
-        body = body.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
-        text = "\n".join([f"* {name}", self.header, f'.include "{FIXTURE}"', card_text(self.parameters),
-                          ".model coil resmira_coil", body, ".end", ""])
         path = self.folder / f"{name}.sp"
-        path.write_text(text)
+        path.write_text(fit.model_deck(name, self.header, fit.card(self.parameters), body))
         return path
 
     def run(self, name, body):
-        text = self._run(self._deck(name, body))
-        # ngspice falls back to a short transient when Newton fails, which leaves the slow
-        # references near 0 V and gives a wrong operating point without an error
-        if OPERATING_POINT_LOST.search(text):
-            raise tester.SimulationError(f"{name}: no DC operating point, ngspice fell back to a transient op")
-        return text
+        return fit.checked(name, self._run(self._deck(name, body)))
 
 
 class ModelTester(ModelBench):
@@ -209,27 +193,10 @@ class ModelTester(ModelBench):
         for n, tone in enumerate(tester.TONES):
             lines += [f"ac lin 1 {tone:g} {tone:g}", f"let hr = real(v(out))*{TURNS}",
                       f"let hi = imag(v(out))*{TURNS}", f"echo tone {n} $&hr $&hi"]
-        body = "\n".join([f".param gcode={gcode} pcode={pcode}", "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5",
-                          "ipri 0 pri dc 0 ac 1", "ncoil pri iin coil", CHIP, ".control", *lines, ".endc"])
-        values = echoed(self.run(name, body), "tone", len(tester.TONES))
+        body = "\n".join([fit.codes_line(gcode, pcode), *fit.supply_lines(),
+                          "ipri 0 pri dc 0 ac 1", "ncoil pri iin coil", fit.CHIP, ".control", *lines, ".endc"])
+        values = fit.echoed(self.run(name, body), "tone", len(tester.TONES))
         return tester.Response(gcode, pcode, dict(zip(tester.TONES, values)))
-
-
-def echoed(text, tag, count):
-    found = {int(index): complex(float(real), float(imag))
-             for index, real, imag in re.findall(rf"(?m)^{tag} (\d+) (\S+) (\S+)\s*$", text)}
-    if sorted(found) != list(range(count)):
-        raise tester.SimulationError(f"expected {count} '{tag}' lines, found {len(found)}")
-    return [found[index] for index in range(count)]
-
-
-def supply_lines(ramp=False):
-    source = "pwl(0 0 {:g} {{vdd}})".format(RAMP) if ramp else "{vdd}"
-    return [f"vsup vsup 0 {source}", "rsup vsup vdd 0.5"]
-
-
-def codes_line(gcode, pcode):
-    return f".param gcode={gcode} pcode={pcode}"
 
 
 def spice_environment(folder):
@@ -317,10 +284,10 @@ def pwm_run(folder, parameters, vdd, temp):
     bench = ModelBench(parameters, vdd, temp, folder)
     stop = PWM_SETTLE + PWM_WINDOW
     body = "\n".join([
-        codes_line(*NOMINAL), *supply_lines(),
+        fit.codes_line(*NOMINAL), *fit.supply_lines(),
         "iripple 0 pa pwl(", pwm_stimulus(stop), "+ )",
         f"iload 0 pa sin(0 {LOAD_A:g} {LOAD_FREQUENCY:g} 0 0 0)",
-        "vpri pa pri 0", "ncoil pri iin coil", CHIP,
+        "vpri pa pri 0", "ncoil pri iin coil", fit.CHIP,
         ".options reltol=1e-4",
         f".tran {PWM_STEP:g} {stop:g} 0 {PWM_STEP:g}",
         ".control", "run", "linearize v(out) i(vpri) v(nchip#tia_out)",
@@ -345,7 +312,7 @@ def pwm_run(folder, parameters, vdd, temp):
 
     # the same deck in AC at the in-band harmonics, as a check on the transient
     count = int(round(BAND[1] / PWM_FREQUENCY))
-    body = "\n".join([codes_line(*NOMINAL), *supply_lines(), "ipri 0 pri dc 0 ac 1", "ncoil pri iin coil", CHIP,
+    body = "\n".join([fit.codes_line(*NOMINAL), *fit.supply_lines(), "ipri 0 pri dc 0 ac 1", "ncoil pri iin coil", fit.CHIP,
                       ".control", f"ac lin {count} {PWM_FREQUENCY:g} {count * PWM_FREQUENCY:g}",
                       "wrdata pwm_ac.dat v(out)", ".endc"])
     bench.run("pwm_ac", body)
@@ -467,7 +434,7 @@ def pwm(args):
 
 def powerup_body(stop, step, ammeter, lines, saves, name):
     return "\n".join([
-        codes_line(*NOMINAL), *supply_lines(ramp=True),
+        fit.codes_line(*NOMINAL), *fit.supply_lines(RAMP),
         f"ipri 0 pa sin(0 {FULL_SCALE_A:g} {TONE:g} 0 0 0)", "vpri pa pri 0" if ammeter else "rpri pa pri 0",
         *lines,
         ".options reltol=1e-4",
@@ -504,7 +471,7 @@ def powerup_compare(conditions, parameters, folder):
                         ["v(out)", "v(xdut.tia_out)", "v(xdut.xcore.vmid_tia)"], "compare_transistors")
     transistors._run(transistors._deck("compare_transistors", body))
     model = ModelBench(parameters, vdd, temp, folder)
-    body = powerup_body(COMPARE_STOP, COMPARE_STEP, True, ["ncoil pri iin coil", CHIP],
+    body = powerup_body(COMPARE_STOP, COMPARE_STEP, True, ["ncoil pri iin coil", fit.CHIP],
                         ["v(out)", "v(nchip#tia_out)", "v(nchip#vmid_tia)"], "compare_model")
     model.run("compare_model", body)
     found = [extract.read_columns(folder / f"compare_{name}.dat", 3) for name in ("transistors", "model")]
@@ -524,7 +491,7 @@ def powerup(args):
         conditions, parameters = read_card(typical_card())
         vdd, temp = float(conditions["vdd"]), float(conditions["temp"])
         bench = ModelBench(parameters, vdd, temp, folder)
-        bench.run("powerup", powerup_body(POWERUP_STOP, POWERUP_STEP, True, ["ncoil pri iin coil", CHIP],
+        bench.run("powerup", powerup_body(POWERUP_STOP, POWERUP_STEP, True, ["ncoil pri iin coil", fit.CHIP],
                                           ["v(out)", "i(vpri)"], "powerup"))
         time, out, primary = extract.read_columns(folder / "powerup.dat", 2)
         (folder / "powerup.dat").unlink()
