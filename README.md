@@ -24,7 +24,7 @@ and the production trim calibrates both.
 ## Results
 
 Every figure below comes from `make test` at commit 92f4d2f, which runs `signoff run`
-on signoff/resmira.toml and signoff/tia.toml; .ci/run on a clean clone at 58c625f gave
+on signoff/resmira.toml and signoff/tia.toml; .ci/run on a clean clone at 614d7d7 gave
 the same figures. In
 every whole-chain row the TIA is its extracted layout (Magic, C only) and the other
 blocks are their xschem schematics with estimated wire loads; the tool's table calls
@@ -158,7 +158,7 @@ with ngspice 45, xschem 3.4.7, Magic 8.3, OpenVAF and the SKY130 kit under PDK_R
 last line of SIGNOFF PASS means signed off. Both targets make their own Python environment in
 build/venv from requirements.txt (numpy, scipy, matplotlib, pytest) and their own
 $HOME/.xschem.
-`make test` took 23 minutes on 8 cores (.ci/run on a clean clone at 58c625f).
+`make test` took 22 minutes on 8 cores (.ci/run on a clean clone at 614d7d7).
 
 Design notes, with every attempt that missed a target, are in doc/design_notes.rst;
 the design review's findings and the runs that cover them are in doc/design_review.rst.
