@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PLOTS_RUN ?= build/signoff/resmira
 
-.PHONY: netlists layout model fit trim crossed thd-sweep pwm powerup trim-stats plots test pytest signoff venv clean
+.PHONY: netlists layout model fit trim crossed sources thd-sweep pwm powerup trim-stats plots test pytest signoff venv clean
 
 netlists: $(NETLISTS)
 
@@ -58,6 +58,10 @@ trim: netlists venv
 # outside CI: crossed corners, recorded in runs/crossed.md whether they pass or not
 crossed: netlists venv
 	$(PYTHON) benches/crossed.py -j $(shell nproc)
+
+# outside CI: coils of 470 pF and 1 nF and the open input's settling, recorded in runs/ whether they pass or not
+sources: netlists layout venv
+	$(PYTHON) benches/sources.py -j 2
 
 # outside CI: THD against output amplitude at 1.62 V, recorded in runs/ whether it passes or not
 thd-sweep: netlists layout venv

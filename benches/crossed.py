@@ -23,14 +23,16 @@ def commit():
     return done.stdout.strip() or "unknown"
 
 
-def run(corner, cores):
-    """One corner's benches: the output lines, and whether every row was met."""
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", corner,
-               "--samples", "0", "-j", str(cores), "--out", f"build/crossed/{corner}"]
+def run(corner, cores, config=CONFIG, benches=BENCHES, rows=True):
+    """One corner's benches: the output lines, and whether every run and every row passed."""
+    out = f"build/{config.stem}/{corner}"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", corner,
+               "--samples", "0", "-j", str(cores), "--out", out]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = (done.stdout + done.stderr).splitlines()
     verdicts = [match[2] for line in lines if (match := ROW.match(line))]
-    return lines, done.returncode == 0 and bool(verdicts) and all(verdict.startswith("met") for verdict in verdicts)
+    met = all(verdict.startswith("met") for verdict in verdicts) and (bool(verdicts) or not rows)
+    return lines, done.returncode == 0 and met
 
 
 def main():

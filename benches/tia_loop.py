@@ -1,6 +1,7 @@
-"""Phase margin of the TIA loop alone, from the tia_loop deck's probe runs."""
+"""Phase margin of the TIA loop alone, from the Tian probe runs of each source named on the command line."""
 
 import os
+import sys
 from pathlib import Path
 
 import stability
@@ -10,11 +11,15 @@ CODES = (0, 34, 63)
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    results = {code: stability.margin(folder, f"tia_g{code}") for code in CODES}
-    for code, (degrees, crossing) in results.items():
-        print(f"pm_g{code}_deg = {degrees:.4g}")
-        print(f"crossover_g{code}_mhz = {crossing / 1e6:.4g}")
-    print(f"pm_deg = {min(degrees for degrees, _ in results.values()):.4g}")
+    sources = sys.argv[1:] or ["100"]
+    results = {(source, code): stability.margin(folder, f"{source}_g{code}") for source in sources for code in CODES}
+    for (source, code), (degrees, crossing) in results.items():
+        case = f"{source}_g{code}" if len(sources) > 1 else f"g{code}"
+        print(f"pm_{case}_deg = {degrees:.4g}")
+        print(f"crossover_{case}_mhz = {crossing / 1e6:.4g}")
+    worst = min(results, key=results.get)
+    print(f"worst: source {worst[0]}, gain code {worst[1]}")
+    print(f"pm_deg = {results[worst][0]:.4g}")
 
 
 if __name__ == "__main__":

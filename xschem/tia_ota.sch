@@ -44,11 +44,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -750 0 1 {name=l11 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -180 -750 0 1 {name=l11 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} -180 -690 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -180 -720 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -220 -720 0 0 {name=l14 sig_type=std_logic lab=ib}
-T {copy of MB0} -50 -740 0 0 0.18 0.18 {}
+T {copy of MB0, cascoded by MB1C} -50 -740 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -560 0 0 {name=MP0
 W=20
 L=2
@@ -197,7 +197,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -910 0 1 {name=l43 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 820 -910 0 1 {name=l43 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 820 -850 0 1 {name=l44 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 -880 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -880 0 0 {name=l46 sig_type=std_logic lab=inn}
@@ -216,7 +216,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -750 0 1 {name=l47 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 820 -750 0 1 {name=l47 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 820 -690 0 1 {name=l48 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 -720 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -720 0 0 {name=l50 sig_type=std_logic lab=inp}
@@ -587,29 +587,117 @@ C {devices/lab_pin.sym} 2820 -690 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -720 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2780 -720 0 0 {name=l126 sig_type=std_logic lab=b}
 T {44 x MND1} 2950 -740 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -540 0 0 {name=RZ1
-L=4.46
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2800 -570 0 1 {name=l127 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 2800 -510 0 1 {name=l128 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 2780 -540 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {1.3 kohm: left-half-plane zero near p2} 2900 -560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -380 0 0 {name=CC1 model=cap_mim_m3_1 W=43.6 L=43.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 -410 0 1 {name=l130 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 2800 -410 0 1 {name=l130 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2800 -350 0 1 {name=l131 sig_type=std_logic lab=out}
-T {3.8 pF, GBW 110 MHz; bottom plate on out} 2900 -400 0 0 0.18 0.18 {}
+T {3.8 pF into the cascode source, so the MP gate stays on vdd; bottom plate on out} 2900 -400 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -200 0 0 {name=RZ2
-L=4.46
+L=1
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2800 -230 0 1 {name=l132 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 2800 -170 0 1 {name=l133 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2780 -200 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {matches RZ1} 2900 -220 0 0 0.18 0.18 {}
+T {0.45 kohm with heads; damps the MN loop for an open input} 2900 -220 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -40 0 0 {name=CC2 model=cap_mim_m3_1 W=43.6 L=43.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -70 0 1 {name=l135 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 2800 -10 0 1 {name=l136 sig_type=std_logic lab=out}
-T {matches CC1} 2900 -60 0 0 0.18 0.18 {}
+T {3.8 pF Miller on MN, whose gate is referred to vss anyway} 2900 -60 0 0 0.18 0.18 {}
+T {Pair cascodes} 3740 -980 0 0 0.35 0.35 {}
+T {Hold the pair's drains on the tail, so d1 and d2, which follow vdd, reach neither input} 3740 -940 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -880 0 0 {name=M1C
+W=200
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -910 0 1 {name=l137 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 3820 -850 0 1 {name=l138 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 3820 -880 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3780 -880 0 0 {name=l140 sig_type=std_logic lab=vcas}
+T {L = 1 for gm ro near 90} 3950 -900 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -720 0 0 {name=M2C
+W=200
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -750 0 1 {name=l141 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 3820 -690 0 1 {name=l142 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 3820 -720 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3780 -720 0 0 {name=l144 sig_type=std_logic lab=vcas}
+T {matches M1C} 3950 -740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -560 0 0 {name=MCD
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -590 0 1 {name=l145 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 3820 -530 0 1 {name=l146 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 3820 -560 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3780 -560 0 0 {name=l148 sig_type=std_logic lab=vcas}
+T {diode on the tail, 12 uA/sq, pd1 and pd2 about 0.15 V above it} 3950 -580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -400 0 0 {name=MPC
+W=5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -430 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3820 -370 0 1 {name=l150 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 3820 -400 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3780 -400 0 0 {name=l152 sig_type=std_logic lab=vbp}
+T {one quarter of MP0, 2.5 uA} 3950 -420 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -240 0 0 {name=MB1C
+W=20
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -270 0 1 {name=l153 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3820 -210 0 1 {name=l154 sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 3820 -240 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3780 -240 0 0 {name=l156 sig_type=std_logic lab=vcn}
+T {MB1 current no longer follows vbp} 3950 -260 0 0 0.18 0.18 {}
