@@ -11,7 +11,8 @@ ipri 0 pri dc 0
 xcoil pri iin benchcoil
 
 * the core, with a probe at each join
-xcore vdd 0 iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira_core
+xcore vdd 0 iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0
++ ib_tia ib_tia ib_ph ib_ph ib_drv ib_drv resmira_core
 cadc out 0 2p
 
 * probes: voltage from out to fb, current into fb

@@ -38,7 +38,8 @@ C_ADC = 2e-12
 # noise bands for the TIA's white and flicker parts
 BANDS = ((20e3, 100e3), (100e3, 1e6))
 
-CORE = "x1 vdd 0 iin tia_out tia_out ph_out ph_out drv drv out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira_core"
+CORE = ("x1 vdd 0 iin tia_out tia_out ph_out ph_out drv drv out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 "
+        "ib_tia ib_tia ib_ph ib_ph ib_drv ib_drv resmira_core")
 CHIP = "nchip vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 chip"
 OPERATING_POINT_LOST = re.compile(r"(?i)source stepping failed|transient op started")
 

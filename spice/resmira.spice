@@ -2,11 +2,13 @@
 .include phase.spice
 .include driver.spice
 
-* core: every amplifier output and its feedback return are separate ports
+* core: every amplifier output and its feedback return are separate ports, and so are
+* each bias output and the amplifier input that it feeds
 .subckt resmira_core vdd vss iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0
++ bias_tia ib_tia bias_ph ib_ph bias_drv ib_drv
 
 * references
-xbias vdd vss ib_tia ib_ph ib_drv bias
+xbias vdd vss bias_tia bias_ph bias_drv bias
 xvmid vdd vss vmid vmid_tia vmid
 
 * signal chain
@@ -21,7 +23,8 @@ cw_drv drv vss 20f
 cw_vmid vmid vss 40f
 .ends resmira_core
 
-* each loop closed at its join
+* each loop and each bias line closed at its join
 .subckt resmira vdd vss iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0
-xcore vdd vss iin tia_out tia_out ph_out ph_out drv drv out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira_core
+xcore vdd vss iin tia_out tia_out ph_out ph_out drv drv out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0
++ ib_tia ib_tia ib_ph ib_ph ib_drv ib_drv resmira_core
 .ends resmira
