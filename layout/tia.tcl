@@ -1,4 +1,4 @@
-# TIA cell: Miller OTA, gain ladder with its switches, and Cf, from the kit's PCells
+# TIA cell: OTA, gain ladder with its switches, Cf and C_in, from the kit's PCells
 set unit_length 32.0
 
 file delete -force build/layout
@@ -186,7 +186,7 @@ proc wire_mos {name row source gate drain {sx 0} {dx 1} {gside left}} {
 # Input pair
 
 # Fingers 2u and 2u+1 form unit u, and each 16-finger block runs ABBABAAB by units
-# (A: XM1 on inn and d1, B: XM2 on vmid_tia and d2), so both centroids meet in every
+# (A: XM1 on inn and pd1, B: XM2 on vmid_tia and pd2), so both centroids meet in every
 # block and each block ends on one finger of each. Four blocks, each in its own tap
 # ring, keep every diffusion within the 15 um latch-up reach of a tap.
 set units {a b b a b a a b}
@@ -219,9 +219,9 @@ for {set b 0} {$b < 4} {incr b} {
 hwire m2 $top [finger $first 0] [finger $last 15]
 hwire m2 $bottom [finger $first 0] [finger $last 15]
 
-# Tail, d1 and d2 straps
+# Tail, pd1 and pd2 straps
 foreach {net offset stripes} [list \
-        tail 16 [every 0 16] tail -16 [every 0 16] d1 6 {1 7 11 13} d2 -6 {3 5 9 15}] {
+        tail 16 [every 0 16] tail -16 [every 0 16] pd1 6 {1 7 11 13} pd2 -6 {3 5 9 15}] {
     for {set b 0} {$b < 4} {incr b} {strap [geometry pair$b] $stripes [expr {$cy + $offset}] 1.0}
     hwire m2 [expr {$cy + $offset}] [stripe $first 0] [stripe $last 16] 1.0
 }
@@ -229,8 +229,8 @@ foreach b {1 2} {
     set g [geometry pair$b]
     stack [stripe $g 8] [expr {$cy + 16}] 2 3
     drop tail n [stripe $g 8] [expr {$cy - 16}]
-    drop d1 n [stripe $g 11] [expr {$cy + 6}]
-    drop d2 n [stripe $g 5] [expr {$cy - 6}]
+    drop pd1 n [stripe $g 11] [expr {$cy + 6}]
+    drop pd2 n [stripe $g 5] [expr {$cy - 6}]
     drop inn n [stripe $g 2] $top
     drop vmid_tia n [stripe $g 14] $bottom
 }
@@ -251,8 +251,12 @@ set nrow {
     {XM0_1 nfet_01v8 50 2 8 vss ib tail 0 1 left}
     {XM0_2 nfet_01v8 50 2 8 vss ib tail 0 1 left}
     {XM0_3 nfet_01v8 50 2 8 vss ib tail 0 1 left}
+    {XM1C nfet_01v8_lvt 25 1 8 pd1 vcas d1 0 1 left}
+    {XM2C nfet_01v8_lvt 25 1 8 pd2 vcas d2 0 1 left}
+    {XMCD nfet_01v8_lvt 0.42 2 1 tail vcas vcas 0 1 left}
     {XMB0 nfet_01v8 20 2 1 vss ib ib 0 1 left}
-    {XMB1 nfet_01v8 20 2 1 vss ib vbp 0 1 left}
+    {XMB1 nfet_01v8 20 2 1 vss ib nb1 0 1 left}
+    {XMB1C nfet_01v8_lvt 20 0.5 1 nb1 vcn vbp 0 1 left}
     {XMSC nfet_01v8 20 2 1 vss ib vcp 0 1 left}
     {XMSA nfet_01v8 20 2 1 vss ib vga 0 1 left}
     {XMCN nfet_01v8_lvt 0.5 0.7 1 vss vcn vcn 0 1 left}
@@ -289,6 +293,7 @@ set prow {
     {XMCP2 pfet_01v8_lvt 4.5 2 1 vdd vcp pc1 0 1 left 0}
     {XMSN pfet_01v8 20 2 1 vdd vbp vcn 0 1 left 0}
     {XMSB pfet_01v8 20 2 1 vdd vbp vgb 0 1 left 0}
+    {XMPC pfet_01v8 5 2 1 vdd vbp vcas 0 1 left 0}
     {XMPD1 pfet_01v8_lvt 6 1 1 vdd pa1 pa1 0 1 left 0}
     {XMPD2 pfet_01v8_lvt 40 0.5 2 pa1 vga vga 0 1 right 1}
     {XMA pfet_01v8_lvt 40 0.5 5 a vga b 2 3 right 1}
@@ -306,9 +311,9 @@ foreach item $prow {
 }
 
 # Channel tracks, the nfet row's below the pfet row's
-set ntracks {vmid_tia inn tail d1 d2 ib vbp vcp vga vcn x y1 y2 b a vgb na1 out}
-set ptracks {d1 d2 x a vbp vcp pr pc1 vcn vgb vga pa1 b out}
-set left_links {d1 d2 vbp vcp vcn x}
+set ntracks {vmid_tia inn tail pd1 pd2 d1 d2 vcas ib nb1 vbp vcp vga vcn x y1 y2 b a vgb na1 out}
+set ptracks {d1 d2 x a vbp vcp vcas pr pc1 vcn vgb vga pa1 b out}
+set left_links {d1 d2 vbp vcp vcn x vcas}
 set right_links {vga vgb a b out}
 
 set nrow_top [lindex [bounds pair0] 3]
@@ -557,20 +562,22 @@ switch_gate $g 5
 set ms5_bottom [expr {$ms5_top - $height}]
 rect m1 $spine_vss [expr {$ms5_bottom - 0.3}] [dict get $g x1] [expr {$ms5_bottom + 0.38}]
 
-# Cf, 4 x 4
+# Cf, 5 x 4
 
 # The array comes with its columns joined. Its units sit 1.2 um apart, so the pitch
 # follows from its size.
-device cf sky130_fd_pr__cap_mim_m3_1 w 27.5 l 27.5 nx 4 ny 4 tconnect 1 bconnect 1
+set cf_unit 28.2
+set cf_columns 5
+device cf sky130_fd_pr__cap_mim_m3_1 w $cf_unit l $cf_unit nx $cf_columns ny 4 tconnect 1 bconnect 1
 lassign [size cf] cf_width cf_height
 set cf_x0 [expr {max($switch_right, $ladder_x0 + $ladder_width) + 8.0}]
 place cf $cf_x0 [expr {$vss_y - 2.9 - $cf_height}]
 lassign [bounds cf] x0 y0 x1 y1
-set pitch [expr {($cf_width + 1.2) / 4.0}]
+set pitch [expr {($cf_width + 1.2) / $cf_columns}]
 set tops {}
 set bottoms {}
-for {set k 0} {$k < 4} {incr k} {
-    lappend tops [expr {$x0 + 0.2 + 27.5 / 2.0 + $k * $pitch}]
+for {set k 0} {$k < $cf_columns} {incr k} {
+    lappend tops [expr {$x0 + 0.2 + $cf_unit / 2.0 + $k * $pitch}]
     lappend bottoms [expr {$x0 + $pitch - 1.46 + $k * $pitch}]
     vwire m4 [lindex $tops end] [expr {$y1 - 0.3}] [expr {$y1 + 1.8}] 0.52
     rect m3 [expr {[lindex $bottoms end] - 0.25}] [expr {$y1 - 0.9}] [expr {[lindex $bottoms end] + 0.25}] [expr {$y1 + 0.8}]
@@ -585,6 +592,54 @@ lappend fb_reach $cf_fb_x
 vwire m4 $cf_inn_x [expr {$y1 + 1.8}] $inn_top_y
 stack $cf_inn_x $inn_top_y 2 4
 
+# C_in, 7 x 6 stacked units from inn to vss
+
+# Each m3_2 unit sits on an m3_1 unit, so inn is the metal 4 between vss plates on metal 3
+# and metal 5. The m3_1 units are turned about, so that each one's bottom-plate strip is
+# on its left, clear of the via strip of the m3_2 unit above. An m3_2 column is 33.49 um
+# wide and a row 30 um high. Its plate starts 1.45 um right of the m3_1 unit's edge: any
+# less brings the strip within 1.34 um of the MiM2 cap (cap2m.11), any more leaves the
+# lower contact outside the upper cap (cap2m.8).
+set cin_columns 7
+set cin_rows 6
+device cin2 sky130_fd_pr__cap_mim_m3_2 w 28 l 28 nx $cin_columns ny $cin_rows tconnect 1 bconnect 1
+lassign [size cin2] cin_width cin_height
+set cin_x0 [expr {[lindex [bounds cf] 2] + 6.0}]
+place cin2 $cin_x0 [expr {$vss_y - 2.9 - $cin_height}]
+lassign [bounds cin2] ax0 ay0 ax1 ay1
+for {set i 0} {$i < $cin_columns} {incr i} {
+    for {set j 0} {$j < $cin_rows} {incr j} {
+        device cin1_${i}_$j sky130_fd_pr__cap_mim_m3_1 w 28 l 28
+        select cell cin1_${i}_$j
+        upsidedown
+        sideways
+        select clear
+        place cin1_${i}_$j [expr {$ax0 + $i * 33.49 - 1.45}] [expr {$ay0 + 0.8 + $j * 30.0}]
+    }
+}
+
+# inn: each column's plate up to the bus over Cf
+set cin_tabs {}
+for {set i 0} {$i < $cin_columns} {incr i} {
+    lappend cin_tabs [expr {$ax0 + $i * 33.49 + 15.745}]
+    vwire m4 [lindex $cin_tabs end] [expr {$ay1 - 1.5}] [expr {$ay1 + 1.8}] 2.0
+}
+hwire m4 [expr {$ay1 + 1.8}] [lindex $tops end] [lindex $cin_tabs end] 0.6
+
+# vss: the metal 3 plane under the array, up to the rail, and the metal 5 top plates
+# down to it along the bottom edge, clear of the inn strips
+set cin_plane_x1 [expr {$ax1 + 1.5}]
+rect m3 [expr {$ax0 - 2.5}] [expr {$ay0 - 5.0}] $cin_plane_x1 -1.2
+set bus_y [expr {$ay0 - 3.5}]
+for {set i 0} {$i < $cin_columns} {incr i} {
+    set x [expr {$ax0 + $i * 33.49 + 14.4}]
+    vwire m5 $x [expr {$ay0 + 0.1}] $bus_y 1.6
+    square m4 $x $bus_y 1.6
+    square via4 $x $bus_y 1.18
+    square via3 $x $bus_y 0.32
+}
+hwire m5 $bus_y [expr {$ax0 + 14.4}] [expr {$ax0 + ($cin_columns - 1) * 33.49 + 14.4}] 1.6
+
 # Ladder buses, vss and inn spines
 set fb_reach [lsort -real $fb_reach]
 hwire m2 $fb_y [expr {[lindex $fb_reach 0] - 1.0}] [lindex $fb_reach end]
@@ -598,21 +653,20 @@ vwire m4 $spine_inn $inn_bottom_y $track(n,inn) 1.0
 stack $spine_inn $track(n,inn) 2 4
 stack $spine_inn $inn_top_y 2 4
 
-# Nulling resistors and Miller capacitors
-device rz sky130_fd_pr__res_high_po_1p41 l 4.46 nx 2 guard 1 viagl 100
+# Nulling resistor and Miller capacitors: CC2 from b through RZ2, CC1 straight from pd2
+device rz sky130_fd_pr__res_high_po_1p41 l 1 guard 1 viagl 100
 set rz_x0 [expr {$link_x([lindex $right_links end]) + 1.5}]
 place rz $rz_x0 0.0
 lassign [bounds rz] x0 y0 x1 y1
 set rz_x1 $x1
 set cy [expr {($y0 + $y1) / 2.0}]
-set rz_pad [expr {(4.46 - 0.16) / 2.0 + 2.13}]
-foreach {net column} {a -1 b 1} {
-    set x [expr {($x0 + $x1) / 2.0 + 0.945 * $column}]
-    vwire m1 $x [expr {$cy + $rz_pad - 0.3}] $track(n,$net) 0.6
-    stack $x $track(n,$net) 1 2
-    lappend reach(n,$net) $x
-    set rz_bottom($net) [list $x [expr {$cy - $rz_pad + 1.05}]]
-}
+set rz_pad [expr {(1.0 - 0.16) / 2.0 + 2.13}]
+set x [expr {($x0 + $x1) / 2.0}]
+vwire m1 $x [expr {$cy + $rz_pad - 0.3}] $track(n,b) 0.6
+stack $x $track(n,b) 1 2
+lappend reach(n,b) $x
+set rz_bottom [list $x [expr {$cy - $rz_pad + 1.05}]]
+set pd2_x [expr {$x0 - 1.0}]
 
 device cc2 sky130_fd_pr__cap_mim_m3_1 w 43.6 l 43.6 wmax 50 lmax 50
 device cc1 sky130_fd_pr__cap_mim_m3_1 w 43.6 l 43.6 wmax 50 lmax 50
@@ -629,16 +683,15 @@ vwire m3 $out_x $middle(cc2) $middle(cc1)
 stack $out_x $track(n,out) 2 3
 lappend reach(n,out) $out_x
 
-# Top plates to the nulling resistors
-lassign $rz_bottom(b) x y
+# Top plates: CC2 to the resistor, CC1 to the pd2 track
+lassign $rz_bottom x y
 stack $x $y 1 4
 hwire m4 $y $x [expr {$cc_x0 + 3.0}] 0.6
 tag c2 m4 [expr {$x + 1.0}] $y
-lassign $rz_bottom(a) x y
-stack $x $y 1 4
-vwire m4 $x $y $middle(cc1) 0.6
-hwire m4 $middle(cc1) $x [expr {$cc_x0 + 3.0}] 0.6
-tag c1 m4 [expr {$x + 1.0}] $middle(cc1)
+stack $pd2_x $track(n,pd2) 2 4
+lappend reach(n,pd2) $pd2_x
+vwire m4 $pd2_x $track(n,pd2) $middle(cc1) 0.6
+hwire m4 $middle(cc1) $pd2_x [expr {$cc_x0 + 3.0}] 0.6
 
 # Tracks and rails
 foreach key [lsort [array names reach]] {
@@ -651,6 +704,7 @@ foreach key [lsort [array names reach]] {
 
 # vss under the nfet row, vdd over the pfet row
 rail [expr {$spine_vss - 0.75}] [expr {$rz_x0 + 1.0}] -1.0 0.38 -2.2 0.0 -0.6
+rect m3 [expr {$rz_x0 + 1.0}] -2.2 $cin_plane_x1 -1.2
 set gaps {}
 foreach name {XMPD2 XMA} {
     lassign [bounds $name] x0 y0 x1 y1

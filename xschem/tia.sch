@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} -100 260 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CF model=cap_mim_m3_1 W=28.2 L=28.2 MF=20 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l29 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l30 sig_type=std_logic lab=fb}
-T {32 pF: against C_in and a 330 pF coil, 52 degrees at code 63, ff 105 C; bottom plate on fb} 500 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CIN1 model=cap_mim_m3_1 W=30 L=30 MF=30 spiceprefix=X}
+T {32 pF: balances the open input against a 330 pF coil with C_in; bottom plate on fb} 500 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CIN1 model=cap_mim_m3_1 W=28 L=28 MF=42 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l31 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 400 560 0 0 {name=CIN2 model=cap_mim_m3_2 W=30 L=30 MF=30 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 400 560 0 0 {name=CIN2 model=cap_mim_m3_2 W=28 L=28 MF=42 spiceprefix=X}
 C {devices/lab_pin.sym} 400 530 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 590 0 1 {name=l34 sig_type=std_logic lab=inn}
-T {C_in, 113 pF stacked: an open input sees a feedback factor no higher than the bench coil's} 500 380 0 0 0.18 0.18 {}
+T {C_in, 139 pF stacked: an open input sees a feedback factor near the bench coil's} 500 380 0 0 0.18 0.18 {}
 T {inn on metal 4 between two vss plates, returned at the TIA's own vss tap} 500 540 0 0 0.18 0.18 {}
