@@ -484,15 +484,10 @@ C {devices/lab_pin.sym} 1320 280 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 250 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {output nmos, same current} 1280 295 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=CC model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -730 0 1 {name=l97 sig_type=std_logic lab=cz}
+C {devices/lab_pin.sym} 1000 -730 0 1 {name=l97 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1000 -670 0 1 {name=l98 sig_type=std_logic lab=out}
-T {2.9 pF. GBW is gm1 / (2 pi CC), about 70 MHz at tt with the phase-stage load. Bottom plate (c1) on out} 1020 -710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -550 0 0 {name=RZ L=4.67 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 -580 0 1 {name=l99 sig_type=std_logic lab=cz}
-C {devices/lab_pin.sym} 1000 -520 0 1 {name=l100 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 980 -550 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {1.3 kohm nulling resistor, several times 1/gm of the output stage,
-so the zero sits in the left half plane near 50 MHz and adds lead at crossover} 1020 -560 0 0 0.15 0.15 {}
+T {2.9 pF into the cascode source c2, not gp, so gp stays referred to vdd
+and no ripple current flows through CC. Bottom plate (c1) on out} 1020 -710 0 0 0.15 0.15 {}
 T {wire loads} -1700 700 0 0 0.25 0.25 {}
 C {devices/capa.sym} -1700 800 0 0 {name=Cw1
 m=1
@@ -531,7 +526,7 @@ C {devices/lab_pin.sym} -1100 770 0 1 {name=l110 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} -1100 830 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -950 800 0 0 {name=Cw6
 m=1
-value=5f
+value=15f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -950 770 0 1 {name=l112 sig_type=std_logic lab=c2}
@@ -578,10 +573,3 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -50 770 0 1 {name=l124 sig_type=std_logic lab=sn1}
 C {devices/lab_pin.sym} -50 830 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 100 800 0 0 {name=Cw13
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 770 0 1 {name=l126 sig_type=std_logic lab=cz}
-C {devices/lab_pin.sym} 100 830 0 1 {name=l127 sig_type=std_logic lab=vss}
