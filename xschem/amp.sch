@@ -10,9 +10,9 @@ C {devices/iopin.sym} -1700 -640 0 0 {name=p3 lab=ib}
 C {devices/ipin.sym} -1700 -610 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} -1700 -580 0 0 {name=p5 lab=inn}
 C {devices/opin.sym} -1700 -550 0 0 {name=p6 lab=out}
-T {Two-stage Miller amplifier for the phase stage and driver} -1700 -900 0 0 0.35 0.35 {}
+T {Two-stage amplifier with cascode compensation for the phase stage and driver} -1700 -900 0 0 0.35 0.35 {}
 T {Cascoded lvt pair into a pmos mirror, then a class-AB output whose quiescent current is set by the} -1700 -860 0 0 0.2 0.2 {}
-T {translinear loops MDP1-MDP2-MFP-MP and MDN1-MDN2-MFN-MN. About 0.36 mA at tt with ib = 10 uA.} -1700 -835 0 0 0.2 0.2 {}
+T {translinear loops MDP1-MDP2-MFP-MP and MDN1-MDN2-MFN-MN. About 0.46 mA at tt with ib = 10 uA.} -1700 -835 0 0 0.2 0.2 {}
 T {All pmos are lvt. The standard pfet needs over 1 V of vsg at ss and -40 C, which does not fit at 1.62 V.} -1700 -810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1400 -200 0 0 {name=MB0
 W=8
@@ -49,11 +49,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1380 70 0 1 {name=l5 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -1380 70 0 1 {name=l5 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} -1420 100 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -1380 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -1380 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {10 uA into MPR} -1420 145 0 0 0.15 0.15 {}
+T {10 uA into MPR through MNRC} -1420 145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1400 350 0 0 {name=MNRC
+W=80
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1380 320 0 1 {name=l128 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -1420 350 0 0 {name=l129 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -1380 380 0 1 {name=l130 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} -1380 350 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {cascode on MNR. Without it pb moves by
+7 mV per volt of vdd ripple, through MNR's
+drain. Wide lvt, so MNR keeps 0.07 V over
+vdsat at ff and 105 C} -1420 395 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1400 -500 0 0 {name=MPR
 W=16
 L=2
@@ -151,7 +173,20 @@ C {devices/lab_pin.sym} -1020 0 0 0 {name=l26 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} -980 30 0 1 {name=l27 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} -980 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {cascodes, about 10 dB more first-stage
-gain} -1020 45 0 0 0.15 0.15 {}
+gain. M2C also carries CC's current} -1020 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} -1200 580 0 0 {name=RS1 L=48 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1200 550 0 1 {name=l132 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} -1200 610 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1220 580 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -1000 580 0 0 {name=RS2 L=48 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1000 550 0 1 {name=l135 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} -1000 610 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1020 580 0 0 {name=l137 sig_type=std_logic lab=vss}
+T {11 kohm each, so the cascodes carry 55 uA more at tt and
+M2C's gm is twice the pair's. Above gm(M2C) / CC the loop
+gain flattens near gm1 / gm(M2C), which sets the gain
+margin (about 13 dB in the phase stage). Resistors rather
+than nfet sinks, which would be as noisy as the pair} -960 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -650 0 0 0 {name=M2C
 W=60
 L=0.5
@@ -211,9 +246,9 @@ C {devices/lab_pin.sym} -360 -230 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -360 -200 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {5 uA into MCD} -400 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -300 0 0 {name=M3
-W=72
-L=1.5
-nf=8
+W=144
+L=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -228,13 +263,14 @@ C {devices/lab_pin.sym} -980 -270 0 1 {name=l41 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -1020 -300 0 0 {name=l42 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -980 -330 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -980 -300 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {mirror, W/L 48 so that vdsat stays under
-0.25 V at ff and 105 C, where gp is only
-0.5 V below vdd} -1020 -255 0 0 0.15 0.15 {}
+T {mirror, 106 uA at tt with RS1. W/L 72 so
+that vdsat stays near 0.33 V at ff and 105 C,
+where gp is only 0.54 V below vdd. L = 2 for
+A0 and supply rejection} -1020 -255 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -650 -300 0 0 {name=M4
-W=72
-L=1.5
-nf=8
+W=144
+L=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -483,11 +519,12 @@ C {devices/lab_pin.sym} 1280 250 0 0 {name=l94 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1320 280 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 250 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {output nmos, same current} 1280 295 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=CC model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=CC model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -730 0 1 {name=l97 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1000 -670 0 1 {name=l98 sig_type=std_logic lab=out}
-T {2.9 pF into the cascode source c2, not gp, so gp stays referred to vdd
-and no ripple current flows through CC. Bottom plate (c1) on out} 1020 -710 0 0 0.15 0.15 {}
+T {4.1 pF into the cascode source c2, not gp, so gp stays referred to vdd
+and no ripple current flows through CC. Sized for 60 degrees on the driver
+at ff and 105 C. Bottom plate (c1) on out} 1020 -710 0 0 0.15 0.15 {}
 T {wire loads} -1700 700 0 0 0.25 0.25 {}
 C {devices/capa.sym} -1700 800 0 0 {name=Cw1
 m=1
@@ -519,7 +556,7 @@ C {devices/lab_pin.sym} -1250 770 0 1 {name=l108 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -1250 830 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -1100 800 0 0 {name=Cw5
 m=1
-value=5f
+value=10f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -1100 770 0 1 {name=l110 sig_type=std_logic lab=c1}
@@ -573,3 +610,10 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -50 770 0 1 {name=l124 sig_type=std_logic lab=sn1}
 C {devices/lab_pin.sym} -50 830 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 100 800 0 0 {name=Cw13
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 100 770 0 1 {name=l126 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 100 830 0 1 {name=l127 sig_type=std_logic lab=vss}
