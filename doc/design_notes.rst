@@ -156,6 +156,117 @@ TIA
        sources add about 26%
      - Open; the noise row is met at tt with 135 uV against 180
 
+TIA source range
+^^^^^^^^^^^^^^^^
+
+The first cut was stable only with coils of about 60 to 300 pF (design review finding
+21). An open input leaves the pair's own capacitance against Cf, a feedback factor near
+0.7, and the loop crossed at 150 to 190 MHz. C_in now sits from inn to vss inside the
+cell, so no source raises the feedback factor much above the bench coil's, and Cf grew
+so that a 330 pF coil plus C_in keeps its margin. The row source_stability holds the
+loop to 45 degrees with the input open and coils of 0, 22, 100 and 330 pF, at gain
+codes 0, 34 and 63 (bench source, the Tian probe of tia_loop with the source changed).
+
+The attempts below were run in a study deck outside the repository that repeats
+tia_loop (coil, load, probe and vmid_tia's capacitors) with the source and the TIA
+netlist changed, on the schematic unless a row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 28
+
+   * - Attempt
+     - Missed
+     - Cause
+     - Fix
+   * - C_in of 95 pF, Cf and compensation unchanged (24.5 pF)
+     - 330 pF coil: 43.6 degrees at ff_hot, code 63
+     - The feedback factor falls to about 0.05 and the loop crosses at 7.5 MHz, on
+       top of the Cf zero (7 MHz at code 63, ff_hot)
+     - Cf of 32 pF, 5 x 4 units of 28.2 um (open input 52, 330 pF 51 degrees)
+   * - Cascode compensation as planned: both Miller currents into the folding node d2
+       and the nfet cascode source y2, nulling resistors removed
+     - Open input: -70 degrees at tt, crossing 83 MHz
+     - M10 carries only 50 uA, so y2 is 670 ohm behind 3.8 pF and MN's local loop has
+       complex poles near 70 MHz
+     - MN keeps its Miller capacitor (its gate is referred to vss anyway); only MP's
+       goes to a cascode source (supply rejection, below)
+   * - MP's capacitor into the pair cascode's source pd2, MN's through 1.3 kohm
+     - Open input: 27.5 degrees at tt, 14 at ss_cold
+     - The nulling zero and the pd2 path flatten the loop gain from 20 to 70 MHz
+     - RZ2 cut to 0.45 kohm with its heads (L = 1 um): 61, 67 and 52 degrees
+   * - Drawn with C_in of 99 pF (6 x 5 stacked units)
+     - Extracted: open input 42.0 degrees at ff_hot, code 63 (50.0 at tt)
+     - Wiring on pd2, a and b raises the loop near its crossing
+     - C_in of 7 x 6 units (139 pF): 57.5, 61.8 and 50.6 degrees (extracted)
+
+A stacked MIM pair needs care in Magic. The m3_1 unit's bottom-plate strip on metal 4 sits
+where the m3_2 unit's plate would go, so the m3_1 units are turned about and each m3_2
+unit is set 1.45 um from its lower unit's edge. Closer, the strip comes within 1.34 um of
+the upper cap (cap2m.11). Further, the lower contact leaves the upper cap (cap2m.8), which
+wants the upper cap as large as the lower contact. So both units are 28 um.
+
+TIA supply rejection
+^^^^^^^^^^^^^^^^^^^^
+
+The psrr stretch row reads the whole chain. psrr_split ripples one block's supply at a
+time (``signoff sim signoff/resmira.toml psrr_split``). The attempts on the TIA are below,
+each with psrr_split's figures in dB at tt, ss_cold and ff_hot. The first three ran the
+psrr_split deck of the make test state with the TIA replaced by the schematic of the
+attempt (old bias cell, extracted first-cut TIA removed); the last is the drawn TIA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 18
+
+   * - TIA
+     - bias
+     - tia
+     - phase
+     - driver
+     - vmid
+   * - First cut (Miller on a and b)
+     - 49.6, 48.6, 50.3
+     - 20.3, 20.4, 20.0
+     - 38.0, 39.5, 38.4
+     - 48.1, 45.9, 49.9
+     - 83.0, 79.2, 87.5
+   * - 1: cascode compensation as planned (into d2 and y2)
+     - 49.6, 48.6, 50.3
+     - 20.3, 20.4, 20.0
+     - 38.0, 39.5, 38.4
+     - 48.1, 45.9, 49.9
+     - 83.0, 79.2, 87.5
+   * - 2: pair cascodes, MP's capacitor into pd2, MN's Miller kept
+     - 53.2, 51.3, 54.4
+     - 44.7, 42.7, 45.3
+     - 38.1, 39.5, 38.4
+     - 48.1, 45.9, 50.0
+     - 82.9, 79.2, 87.4
+   * - 3: as 2, MB1 cascoded, M2C at L = 1 um
+     - 53.2, 51.3, 54.5
+     - 49.4, 46.8, 50.2
+     - 38.1, 39.5, 38.4
+     - 48.1, 45.9, 50.0
+     - 82.9, 79.2, 87.4
+   * - 3 drawn (extracted), with the cascoded bias cell
+     - 66.8, 64.7, 68.4
+     - 48.1, 45.7, 48.8
+     - 38.0, 39.5, 38.4
+     - 48.1, 46.1, 50.0
+     - 83.0, 79.2, 87.5
+
+Attempt 1 changed nothing, because the output stage was not the path. d1 and d2 follow
+vdd through the cascode bias vcp, which is referred to vdd, and the pair's gate-drain
+capacitance (about 0.4 pF on 1600 um) couples d2 into vmid_tia. At 100 kHz, vmid_tia's
+30 Mohm and 200 pF are 8 kohm, so it carries -51 dB of the ripple, and the TIA's noise
+gain of 40 brings that to -19 dB at the output. Held at 1 kohm, the same TIA reads 30 dB.
+The pair cascodes hold the pair's drains on the tail. That left vcas, whose current came
+from a pfet mirror of vbp, and vbp missed vdd by 9 mV per volt because MB1's drain current
+followed its drain; MB1C fixes both. What remains at the TIA is the MP gate's and the
+cascodes' own share, 46 to 49 dB. The chain reads 37.9, 39.3 and 38.8 dB with the drawn
+TIA and the new bias cell, so the phase stage's amplifier now sets it.
+
 Phase stage and bank
 --------------------
 

@@ -44,7 +44,8 @@ xc0_8 vg fb sky130_fd_pr__cap_mim_m3_1 W=5.28 L=5.28 MF=1 m=1
 xc0_9 vg fb sky130_fd_pr__cap_mim_m3_1 W=5.28 L=5.28 MF=1 m=1
 
 * trim bank, a low bit switches its units onto the virtual ground
-xbank fb vg vdd vss p3 p2 p1 p0 capbank
+* Its switch wells sit on vmid, at the level of their sources: on vdd they coupled ripple into vg.
+xbank fb vg vmid vss p3 p2 p1 p0 capbank
 
 * amplifier
 xamp vdd vss ib vmid vg out amp

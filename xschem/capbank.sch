@@ -6,7 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -900 -500 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -900 -470 0 0 {name=p2 lab=b}
-C {devices/iopin.sym} -900 -440 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -900 -440 0 0 {name=p3 lab=well}
 C {devices/iopin.sym} -900 -410 0 0 {name=p4 lab=vss}
 C {devices/ipin.sym} -900 -380 0 0 {name=p5 lab=p3}
 C {devices/ipin.sym} -900 -350 0 0 {name=p6 lab=p2}
@@ -78,7 +78,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} -480 110 0 1 {name=l31 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -520 140 0 0 {name=l32 sig_type=std_logic lab=p0}
 C {devices/lab_pin.sym} -480 170 0 1 {name=l33 sig_type=std_logic lab=sw0}
-C {devices/lab_pin.sym} -480 140 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -480 140 0 1 {name=l34 sig_type=std_logic lab=well}
 C {sky130_fd_pr/nfet_01v8.sym} -500 300 0 0 {name=MN0
 W=1
 L=0.5
@@ -114,7 +114,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} -60 110 0 1 {name=l39 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -100 140 0 0 {name=l40 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} -60 170 0 1 {name=l41 sig_type=std_logic lab=sw1}
-C {devices/lab_pin.sym} -60 140 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -60 140 0 1 {name=l42 sig_type=std_logic lab=well}
 C {sky130_fd_pr/nfet_01v8.sym} -80 300 0 0 {name=MN1
 W=2
 L=0.5
@@ -150,7 +150,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 360 110 0 1 {name=l47 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 320 140 0 0 {name=l48 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 360 170 0 1 {name=l49 sig_type=std_logic lab=sw2}
-C {devices/lab_pin.sym} 360 140 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 360 140 0 1 {name=l50 sig_type=std_logic lab=well}
 C {sky130_fd_pr/nfet_01v8.sym} 340 300 0 0 {name=MN2
 W=4
 L=0.5
@@ -186,7 +186,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 780 110 0 1 {name=l55 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 740 140 0 0 {name=l56 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 780 170 0 1 {name=l57 sig_type=std_logic lab=sw3}
-C {devices/lab_pin.sym} 780 140 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 140 0 1 {name=l58 sig_type=std_logic lab=well}
 C {sky130_fd_pr/nfet_01v8.sym} 760 300 0 0 {name=MN3
 W=8
 L=0.5
@@ -207,6 +207,7 @@ C {devices/lab_pin.sym} 780 330 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 300 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {MP has 16 um of lvt width per unit in 2 um fingers, so each group adds under 0.01 degrees at 100 kHz} -500 380 0 0 0.18 0.18 {}
 T {with 0.81 V of gate drive at ss, 1.62 V, -40 C. The source sits at vdd/2, so only lvt turns on.} -500 405 0 0 0.18 0.18 {}
+T {Wells on well, which the phase stage ties to vmid: on vdd they coupled ripple into b (36 dB).} -500 455 0 0 0.18 0.18 {}
 T {MN has 1 um per unit to park the bottom plates on vss. L = 0.5 cuts its leakage out of b at 105 C.} -500 430 0 0 0.18 0.18 {}
 T {wire loads} -560 520 0 0 0.25 0.25 {}
 T {Bottom plate to substrate is about 1.2 fF per unit. We allow 3 fF per unit and 2 fF of route.} -560 550 0 0 0.18 0.18 {}

@@ -15,8 +15,8 @@ L 4 80 30 100 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=b dir=inout}
 T {b} 75 24 0 1 0.2 0.2 {}
 L 4 80 50 100 50 {}
-B 5 97.5 47.5 102.5 52.5 {name=vdd dir=inout}
-T {vdd} 75 44 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=well dir=inout}
+T {well} 75 44 0 1 0.2 0.2 {}
 L 4 80 70 100 70 {}
 B 5 97.5 67.5 102.5 72.5 {name=vss dir=inout}
 T {vss} 75 64 0 1 0.2 0.2 {}
