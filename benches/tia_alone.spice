@@ -28,13 +28,13 @@ xcmid2 0 vmid_tia sky130_fd_pr__cap_mim_m3_2 W=30 L=30 MF=56 m=56
 * phase stage input: Cin from out, then Rin to its virtual ground at mid-rail
 xcin1 cin out sky130_fd_pr__cap_mim_m3_1 W=316 L=316 MF=1
 xcin2 cin out sky130_fd_pr__cap_mim_m3_2 W=316 L=316 MF=1
-xrin1 cin rin1 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin2 rin1 rin2 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin3 rin2 rin3 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin4 rin3 rin4 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin5 rin4 rin5 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin6 rin5 rin6 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin7 rin6 rin7 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin8 rin7 rin8 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin9 rin8 rin9 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
-xrin10 rin9 mid 0 sky130_fd_pr__res_high_po_0p35 L=19.13 mult=1 m=1
+xrin1 cin rin1 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin2 rin1 rin2 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin3 rin2 rin3 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin4 rin3 rin4 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin5 rin4 rin5 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin6 rin5 rin6 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin7 rin6 rin7 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin8 rin7 rin8 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin9 rin8 rin9 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xrin10 rin9 mid 0 sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1

@@ -21,8 +21,8 @@ GAIN_CODES = 64
 PHASE_CODES = 16
 
 # kit resistors of the phase stage, driver and anti-alias pole, as drawn in spice/
-UNITS = {"phase_unit": ("sky130_fd_pr__res_high_po_0p35", 19.13),
-         "driver_unit": ("sky130_fd_pr__res_high_po_1p41", 85.63),
+UNITS = {"phase_unit": ("sky130_fd_pr__res_high_po_1p41", 85.63),
+         "driver_unit": ("sky130_fd_pr__res_high_po_5p73", 351.8),
          "aa_unit": ("sky130_fd_pr__res_high_po_1p41", 35.21)}
 PHASE_UNITS = 10
 

@@ -2,8 +2,10 @@
 .subckt driver vdd vss ib vmid in drv fb out
 
 * unity gain, 20 kohm each
-xrin in vg vss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
-xrf vg fb vss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+* Their ratio is the chain's gain, so they are 5.73 um wide: in 1.41 um units their
+* mismatch set 84% of the untrimmed gain spread (0.28% of 0.31%).
+xrin in vg vss sky130_fd_pr__res_high_po_5p73 L=351.8 mult=1 m=1
+xrf vg fb vss sky130_fd_pr__res_high_po_5p73 L=351.8 mult=1 m=1
 
 * amplifier
 xamp vdd vss ib vmid vg drv amp
