@@ -8,7 +8,7 @@ xcin2 cin in sky130_fd_pr__cap_mim_m3_2 W=316 L=316 MF=1
 
 * Rin and Rfb, 200 kohm each in ten 20 kohm units of one res_high_po_1p41 array
 * One film for both, so their ratio carries no film spread or temperature coefficient.
-* The 1.41 um unit (the driver's) holds the ratio's mismatch to about 0.09%; in 0.35 um
+* The 1.41 um unit holds the ratio's mismatch to about 0.09%; in 0.35 um
 * units it was 0.39% and set most of the untrimmed gain spread.
 xrin1 cin rin1 vss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
 xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
