@@ -25,6 +25,28 @@ Bias
      - pfet_01v8 needs 1.3 to 1.4 V of Vsg at 10 uA there, and the start-up device
        cannot pull pg below ng
      - pfet_01v8_lvt 32/8 (Vsg 0.91 V at ss, -40 C)
+   * - Cascoded core and outputs (MC1 to MC7, R2, R3), R1 at 38.15 um
+     - Noise (own target: no growth): 141.35 uV at ff_hot against 141.14
+     - The bias current at ff_hot fell from 14.48 to 14.36 uA, and the TIA's noise
+       rises as its bias falls; with the drains of M1 and M2 now equal, DIBL no
+       longer raises the effective ratio
+     - R1 shortened
+   * - R1 at 37.9 um
+     - Noise at ff_hot 141.141 against 141.136 uV
+     - As above, not quite recovered
+     - R1 at 37.85 um (10.09 uA at tt, 14.51 at ff_hot), below the old noise at
+       every corner
+
+The bias used to put 0.61 uA of ripple per volt of vdd into each output at 100 kHz,
+almost all of it at DC: pg missed vdd because the M2 bank's and M4's currents followed
+their drains, and the outputs' own drain conductance added the rest. The TIA turns
+that current into output voltage at 5.8 kohm, 40 to 120 times more than either
+amplifier does, so it carried 97% of the bias's share. Cascoding the core and every
+output (the cascode gates set by I x R3 below pg and by R2 above ng, with no extra
+branch) cut it to 0.026 uA/V at DC. psrr_split's bias line went from 48.3 to 49.9 dB to
+61.5 to 63.6 dB with the first-cut TIA (``signoff sim signoff/resmira.toml psrr_split``,
+bias branch at 4900424). What remains is capacitive, on pg and pc, so the drawn
+bias should keep those lines short.
 
 Mid-rail reference
 ------------------
@@ -101,6 +123,33 @@ Amplifier (amp)
      - Two stacked Vsg with body effect
      - Wells of the stacked pfets tied to their sources, wider devices (0.20 V and
        0.08 V of margin)
+   * - Cascode compensation: CC into M2C's source c2 in place of gp, RZ removed
+     - psrr_split, phase stage 35.9 to 36.7 dB against the 50 dB budget (driver 55.6
+       to 57.7, met); gain margin of the phase stage 3.3 to 4.7 dB with up to 7.1 dB
+       of closed-loop peaking near 150 MHz, although the phase margin read 88 degrees
+     - Above gm(M2C)/CC, about 60 MHz, CC's path is a fixed conductance and the loop
+       gain flattens near gm1 x beta / gm(M2C), which M2C's current (the pair's) put at
+       -1 to -3 dB. The phase stage's figure is not the amplifier's (below)
+     - RS1 and RS2 add 55 uA through both cascodes (gm(M2C) about twice the pair's),
+       mirror at 144/2, MNR cascoded by MNRC, CC 4.1 pF: gain margin 12.7 dB at worst,
+       driver 55.4 to 59.2 dB
+   * - The same, with the phase stage as it was
+     - psrr_split, phase stage 35.9 to 36.7 dB
+     - The bank's pfet switches had their wells on vdd, and about 120 fF of junction
+       and channel capacitance fed ripple into the virtual ground, where it flows
+       through Rfb whatever the amplifier does (bank alone rippled: 36.0 to 36.8 dB
+       at code 6, 31.1 to 32.6 dB at code 15). Before, the amplifier's own ripple
+       partly cancelled it
+     - The bank's wells on vmid, the level of their sources (psrr_split's phase line
+       55.4 to 59.2 dB)
+
+The amplifier's figures above are from ``signoff sim signoff/resmira.toml psrr_split
+stability`` with the first-cut TIA (amp branch at 9c3dfaf). Its input noise rose by 9 to
+13% (10.8 to 11.8 nV/rtHz at tt, in a follower deck outside the repository), and the
+whole chain's noise by 0.4%. Two other variants were tried in study decks and left: a
+pfet source at gp with an nfet sink at c2 (the pfet copies pb, which moves with vdd, so
+the driver fell to 38 to 41 dB) and equal nfet sinks on both cascodes (at that current a
+sink is as noisy as the pair, 146 uV at ff_hot).
 
 TIA
 ---
@@ -371,6 +420,94 @@ codes 57 to 61, and the 30 at -40 C to phase code 2 and gain codes 41 to 45 (sch
 temp=-40,105 --at vdd=1.62``). With the TIA extracted, the gain at the nominal code
 fell by about 0.6%, so the ladder unit went back to 32.0 um; the trim records of the
 make test run give the final codes (README).
+
+Gain trim reach under mismatch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Production trims the fast end at 25 C, and mismatch samples there (ff_hot, 25 C, 1.62
+V) ended on gain code 0 with no spare code (design review findings 22 and 26). The
+spread of the untrimmed gain was split by switching mismatch on for one group of devices
+at a time, in a 100 kHz AC study through the bench coil at the nominal codes (outside
+the repository, on signoff's own ff_hot header at 25 C and 1.62 V, the TIA extracted).
+That study agrees with the trim bench's untrimmed gain within 0.006% on the 30 locked
+samples. One sigma over 200 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - First cut (%)
+     - Share
+     - Rin and Rfb in 1.41 um units (%)
+     - Share
+   * - Rin and Rfb
+     - 0.387
+     - 0.61
+     - 0.087
+     - 0.07
+   * - Driver's resistors, R_aa and C_aa
+     - 0.283
+     - 0.33
+     - 0.283
+     - 0.78
+   * - Ladder units and switches
+     - 0.116
+     - 0.055
+     - 0.116
+     - 0.13
+   * - TIA amplifier and Cf
+     - 0.029
+     - 0.004
+     - 0.029
+     - 0.008
+   * - Bias and vmid
+     - 0.020
+     - 0.002
+     - 0.020
+     - 0.004
+   * - Amplifiers, C0, bank and Cin
+     - 0.002 or less
+     - 0
+     - 0.002 or less
+     - 0
+   * - All at once
+     - 0.466
+     -
+     - 0.309
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 28
+
+   * - Attempt
+     - Missed
+     - Cause
+     - Fix
+   * - Rin and Rfb in res_high_po_1p41 units of 85.63 um, ten each (first-cut TIA)
+     - trim_spare_fast: sample 6 on gain code 0 (solved 0.02); the 30 samples
+       spread 0.371%
+     - The driver's two 20 kohm resistors, each one 1.41 um device, now set 78% of
+       the variance; sample 6 drew -0.56% there
+     - Driver resistors in res_high_po_5p73 (L = 351.8 um): 0.20% at ff_hot, 25 C
+       and 0.19% at ss_cold, 105 C over the 30 samples
+
+Wider units move the lag at the ends, although not by their capacitance. The kit's poly
+CD term moves a 0.35 um unit's width enough to offset part of the film's corner, and a
+1.41 um unit's hardly at all, so one unit moves -14.2% rather than -11.8% at ff, 25 C
+and +18.2% rather than +15.1% at ss, 105 C. Rin x Cin and Rfb x C now follow the film
+fully, and with the first-cut TIA the bank units needed run from 9.75 to 22.65 (ratio 2.32,
+was 2.18). With the
+new TIA and amplifiers as well, C0 of nine 5.28 um units left ss_cold at 105 C on code
+-0.37, and eight on 0.63 (5.94 degrees, 0.07 below the window's edge, because the step
+there is 0.63 degrees). C0 is now eight units of 5.19 um, 7.7 of the bank's, which solves
+0.90 at ss_cold, 105 C, 13.39 at ff_hot, 25 C and 5.88 at tt (``signoff sim
+signoff/resmira.toml trim --samples 0``). The driver's wider resistors load its virtual
+ground, and driver_stability falls from 61.0 to 52.8 degrees at ff_hot.
+
+The ladder was left at 32.0 um. Over 30 samples the gain codes run from 2 to 4 at
+ff_hot, 25 C, 1.62 V and from 60 to 62 at ss_cold, 105 C, 1.62 V, a spare code each way
+at both ends.
 
 TIA layout
 ----------
