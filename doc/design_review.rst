@@ -217,5 +217,93 @@ of the other blocks.
      - phase codes 1 at ss, 105 C (30 samples) to 13 at ff, 25 C; trim_coverage and
        trim_spare_25c at least 1 and 2 spare codes
 
+Review of the next stage
+------------------------
+
+Once the specification was signed off, the built design was measured against cases that
+no row covered, and the plan for the next stage (a TIA that every coil keeps stable,
+supply rejection, the gain trim's reach and the whole core drawn) was reviewed by
+arithmetic against the design's files. Findings 23, 25 and 27 concern the blocks that are
+drawn next, so their last column says so. Figures in the last column come from
+``signoff run signoff/resmira.toml`` at commit 9b4ce54 (TIA extracted, other blocks as
+schematics) unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 8 24 22 25
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - The TIA was stable only with coils of about 60 to 300 pF
+     - serious
+     - Extracted first-cut TIA, only the coil's capacitance changed, worst of codes 0,
+       34 and 63: input open -54, -64 and -27 degrees (tt, ss_cold, ff_hot); 22 pF 3,
+       -11 and 27; 470 pF 51, 58 and 41
+     - C_in of 139 pF from inn to vss inside the cell (7 x 6 stacked MIM units), Cf
+       of 32 pF, and the compensation below; design notes, TIA source range
+     - Own row source_stability (input open, 0, 22, 100 and 330 pF): 50.5 degrees at
+       worst (ff_hot, 0 pF, code 63). ``make sources`` records 470 pF and 1 nF and the
+       open input's settling (runs/)
+   * - 22
+     - The gain ladder's fast end had no spare code under mismatch
+     - serious
+     - Samples at ff_hot, 25 C and 1.62 V ended on gain code 0; the untrimmed gain
+       spread 0.47% (one sigma)
+     - Contributors found by simulation: Rin and Rfb 0.39%, then the driver's
+       resistors 0.28%. Rin and Rfb in 1.41 um units and the driver's resistors in
+       5.73 um units: 0.20%
+     - Own row trim_spare_fast: gain codes 2 to 4, a spare code each way for every
+       sample
+   * - 23
+     - Drawing vmid and the phase stage takes both planted circuit faults out of the
+       simulation
+     - serious
+     - A patch of xschem/vmid.sch or capbank.sch reaches no simulated netlist once those
+       cells have layout keys
+     - Each circuit fault is the same slip in the schematic and the layout script
+     - For the next stage, when vmid and the phase stage are drawn; both faults are
+       caught today (noise, phase)
+   * - 24
+     - 40 dB of supply rejection can't come from the TIA alone
+     - serious
+     - psrr_split: the phase stage alone 37.2 to 38.8 dB, the driver 45.9 to 49.9, the
+       bias 48.7 to 50.3
+     - TIA: pair cascodes, MP's Miller current into the cascode source, MB1 cascoded.
+       amp: cascode compensation. Bias: cascoded core and outputs. Bank: switch wells on
+       vmid. Each attempt with psrr_split's figures is in the design notes
+     - psrr (stretch): 46.4 dB at worst (ss_cold); psrr_split TIA 45.7, phase stage
+       55.4, driver 55.4, bias 64.7 dB at worst
+   * - 25
+     - The CI time of the new work was not budgeted
+     - serious
+     - make test took 10 to 22 minutes before 30 more trims and four block
+       configurations
+     - A budget for each addition, recorded-only cases in make targets
+     - source_stability costs about 3 s a corner and trim_spare_fast about 3 minutes on
+       8 cores; the block configurations come with the next stage
+   * - 26
+     - The gain reach budget used wrong factors
+     - minor
+     - With a spare code each way the usable span is 222/161 = 1.379 against a need near
+       1.39
+     - Spread cut to 0.20%, so the ladder keeps its 32.0 um unit and reach. The new TIA
+       has less input impedance at 100 kHz (0.78 and 1.52 ohm at ff, 25 C and ss, 105
+       C, against 0.89 and 1.70), so the coil-loss difference between those ends fell
+       from 2.57 to 2.33%. The loss offsets part of the film's spread, so the nominal
+       codes moved apart, from 1.94 and 58.92 to 2.68 and 60.93
+     - trim_coverage (gain codes 60 to 62 at ss_cold, 105 C), trim_spare_25c,
+       trim_spare_fast
+   * - 27
+     - vmid's own row can't be its noise density
+     - minor
+     - R x C^2 is 0.92e-12 at ff_hot against the 1.2e-12 budget
+     - vmid.toml holds vmid_tia's settling after the supply ramp
+     - For the next stage, when vmid is drawn
+
 Crossed corners (``make crossed``, runs/crossed.md) go past the locked ones, and their
 results are kept in doc/design_notes.rst.

@@ -130,11 +130,17 @@ def test_nominal_codes_read_from_their_file(tmp_path):
 
 def test_fixed_units_match_the_phase_stage():
     root = procedure.CODES_FILE.parent.parent
-    bank = set(re.findall(r"cap_mim_m3_1 (W=\S+ L=\S+) MF=1", (root / "xschem" / "capbank.sch").read_text()))
+
+    def capacitance(width, length):
+        return 2.0 * width * length + 0.19 * 2 * (width + length)
+
+    bank = set(re.findall(r"cap_mim_m3_1 W=(\S+) L=(\S+) MF=1", (root / "xschem" / "capbank.sch").read_text()))
     assert len(bank) == 1
-    units = re.findall(r"(?m)^xc0_\d+ vg fb sky130_fd_pr__cap_mim_m3_1 (W=\S+ L=\S+) ", (root / "spice" / "phase.spice").read_text())
-    assert len(units) == procedure.FIXED_UNITS
-    assert set(units) == bank
+    unit = capacitance(*map(float, bank.pop()))
+    cells = re.findall(r"(?m)^xc0_\d+ vg fb sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+) ", (root / "spice" / "phase.spice").read_text())
+    assert cells
+    c0 = sum(capacitance(float(width), float(length)) for width, length in cells)
+    assert c0 / unit == pytest.approx(procedure.FIXED_UNITS, abs=0.01)
 
 
 def test_nearest_holds_codes_in_range():
