@@ -636,10 +636,13 @@ schematic TIA):
      - 79.2
      - 90.2
 
-The TIA sets the figure. Its supply error, referred to its input, is multiplied by its
-noise gain at 100 kHz (about 40, Rf over the coil's reactance), so the TIA's own
-rejection at 100 kHz would have to reach about 72 dB for the chain to meet 40 dB. Work
-on it waits until every part of the specification is built.
+That was the first cut. The TIA set the figure: its supply error, referred to its
+input, is multiplied by its noise gain at 100 kHz (about 40, Rf over the coil's
+reactance), so 40 dB at the output needs about 72 dB from the TIA alone. Once the
+specification was built, the 40 dB was split (phase stage and driver 50 dB each, bias
+52, the TIA the rest) and each block was mended; the attempts are under each block
+above (TIA supply rejection, amplifier, bias), and the bank's switch wells moved to
+vmid. FINAL_PSRR_TABLE
 
 Model
 -----
@@ -706,11 +709,10 @@ degrees, so sign-off catches it by the phase row.
 The TIA with its input open
 ---------------------------
 
-With no coil at iin, the Tian probe gives the TIA loop a phase margin of -53 degrees at
-tt, crossing at 170 MHz (a core with the probe at tia_out and iin left open, outside
-CI). Without the coil's 100 pF and the 47 uF, the feedback factor at high frequency is
-Cf over Cf and the pair's own capacitance, near 0.7, against about 0.2 with the coil.
-A transient shows the output oscillating. No row of the specification covers an open
-input, and nothing has been changed for it yet. A capacitor of about the coil's 100 pF
-from iin to vss, or an RC snubber there, would restore the margin at the cost of MIM
-area and about 0.2% of the coil current at 100 kHz; that needs its own review.
+The first cut had a phase margin of -53 degrees at tt with no coil at iin, crossing at
+170 MHz, and its output oscillated. Without the coil's 100 pF and the 47 uF, the
+feedback factor at high frequency was Cf over Cf and the pair's own capacitance, near
+0.7, against about 0.2 with the coil. C_in now holds it near the bench coil's (TIA
+source range, above), and the row source_stability covers the open input. In
+``make sources`` a 1 pC kick at inn with the input open settles within 1 mV in about
+140 ns at tt, with no ringing left at the end of the run (runs/).
