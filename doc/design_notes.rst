@@ -398,14 +398,49 @@ Model
 
 model/resmira.va holds the bench coil and the front end, and model/fit.py (the model
 bench) takes its parameters from block simulations at each corner with the extracted
-TIA. The amplifiers' open-loop gains come from one AC run of the core with a current
-source at iin, each as its output over its own input pair's difference (the references
-carry a little signal through the pairs' capacitance, which spoilt the gain below 1 kHz
-until it was counted). The ladder's conductance and Cf come from the same run at 10 kHz
-for every gain code. The phase stage is measured in place: Yfb/Yin from its node
-voltages is a straight line in the bank's capacitance, whose table comes from the
-capbank cell alone, so its slopes and intercepts give Cin, Rin, Rfb and C0. Rin and
-Rfb found this way agree with ten of the kit's units within 0.03% at every corner.
+TIA. The ladder's conductance and Cf come from one AC run of the core with a current
+source at iin, for every gain code at 10 kHz. The phase stage is measured in place:
+Yfb/Yin from its node voltages is a straight line in the bank's capacitance, whose table
+comes from the capbank cell alone, so its slopes and intercepts give Cin, Rin, Rfb and
+C0. Rin and Rfb found this way agree within 0.03% with the kit's resistors as drawn,
+which the bench reads from the phase cell's netlist (the resistors between cin, vg and
+fb), so a change of unit width or length there needs no change in fit.py. The driver's
+Rin and R_aa are read from the driver cell the same way.
+
+Each amplifier is measured in the same run with an ammeter between its output and its
+feedback return, and then in three more AC runs that each inject a current at one
+output. Its output current is the ammeter's plus the next stage's input (from that
+stage's fitted elements), so the two runs give the unloaded gain and the output
+impedance Z at every frequency. The model's rout is the real part of Z at the tone: 61
+ohm for the TIA at tt (flat within 1 ohm from 10 kHz to 10 MHz), and for the small
+amplifiers the mean of the two cells' values, 321 ohm at tt, where Z still has a
+reactive part of about -540 ohm from the dominant pole. The gain is then taken with
+rout's share of the load added back, so the model's rout and load give back the gain
+measured in place. A0 is its value at 10 Hz, the dominant pole puts the gain right at
+the tone, and the second pole follows the phase from 1 MHz up to a gain of 3, measured
+against the pair's input difference because the references carry a little signal
+through the pairs' capacitance.
+
+C_in is the TIA's capacitance from inn to ground at the tone with its output held by a
+1 MF capacitor and vmid_tia by a source, the feedback current left out: 144.9 pF at tt
+(C_in's 84 MIM units, the pair and the switches). Through its tail the pair also carries
+1.46% of inn onto vmid_tia at the tone, which the model gives by c_pair from iin to
+vmid_tia (3.0 pF with the vmid cell's 204 pF); c_in is the rest. Without c_pair the
+model's virtual ground was 1.4% too quiet.
+
+The TIA's clipping comes from a DC sweep of the current into iin to the overload's peak
+(2 mA). Where the virtual ground is more than 0.1 V off, the output lies on a straight
+line from each rail: within 15 mV of the rail at no current, and then 3.8 ohm times the
+current sinking and 49 ohm sourcing at tt. The current is taken through the ladder,
+because near 2 mA sourcing inn falls below vss and the switches' junctions take part of
+the source's current. The old fit took the swing at 3 mA, 94 mV below vdd, which held
+the model's overload top 70 to 78 mV low. In the model the output current is held between the two clip lines, and stage one may
+run 0.3 V past the rails, so a clipped output follows the clip line and not rout.
+
+The small amplifiers' slew comes from the driver cell with a 1 V step at its input: 60
+V/us falling and 42 V/us rising at tt, and the model takes the mean for both. The
+amplifiers are not fitted for clipping. They take the TIA's swing with no current
+limit of their own, because only tia_out is compared in overload.
 
 .. list-table::
    :header-rows: 1
@@ -441,13 +476,98 @@ Rfb found this way agree with ten of the kit's units within 0.03% at every corne
      - No comparison: the transistor chain rang before the step
      - With iin open the TIA loop has no margin (below)
      - The overload is a primary burst through the bench coil
+   * - TIA with C_in at iin and the fitted rout of 61 ohm taken out of the gain
+     - Nothing, but gain_error_pct rose from 0.015 to 0.050% at tt, with the model's
+       virtual ground 1.41% too quiet at the tone
+     - vmid_tia follows inn by 1.46% at the tone through the pair's tail, which the
+       model's quiet reference left out. The old rout of 10 ohm, counted twice because
+       the gain was fitted with its load, had hidden about half of it
+     - c_pair from iin to vmid_tia, from the share measured in place (0.0006% at tt)
+   * - Second pole fitted from 1 MHz wherever the gain with rout taken out exceeds 3
+     - dr_f2 of 32 MHz against none below 300 MHz before
+     - Above the crossing Z is no longer rout, and the gain with rout taken out rises
+       again (6 at 188 MHz)
+     - The band stops where that gain first falls below 3
+   * - Clamps to the rails as conductances on the output, behind rout of 61 ohm
+     - Overload low level 41 mV against 3 mV on the transistors, at tt
+     - A sinking output sits rout times its current above the rail, so a clamp that acts
+       only beyond the rail never engaged
+     - The output current is held between the clip lines, stage one 0.3 V past the rails
+   * - Stage one clamped by a fixed 1 mS
+     - overload_difference_mv 46 to 52 and recovery 57.9 us against 56.8 on the
+       transistors, at tt
+     - With the new OTA's c1 of about 220 pF, stage one's limited current of 5 mA wound
+       it 2.8 V past the rail, and the output left the rail 0.15 us late each half cycle
+     - The clamp takes stage one's whole current within about 30 mV (9.7 mV and 57.5 us)
 
 The overload check runs three cycles of 100 kHz at five times full scale through the
-bench coil into both the transistor chain and the model. Both TIAs clip within 0.07 V
-of each other, and both outputs come back to rest 54 to 57 us after the burst, because
-the blocking capacitor charged while the virtual ground was lost. This is the mechanism
-of power-up in design review finding 8, and the model follows it within 3 us at every
-corner (model bench).
+bench coil into both the transistor chain and the model. Both TIAs clip within 6 mV of
+each other, and both outputs come back to rest about 57 us after the burst, because the
+coil loop took a DC current while the virtual ground was lost. This is the mechanism of
+power-up in design review finding 8, and the model follows it within 1.4 us at every
+corner (table below).
+
+The figures below are the model bench with the extracted TIA (``signoff sim
+signoff/resmira.toml model --corner CORNER --samples 0 -j 1``), before this fit at
+986c96b and after it. Before, the model had no C_in, rout of 10 ohm and the swing at 3 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - gain_error_pct
+     - 0.0154
+     - 0.0006
+     - 0.0172
+     - 0.0005
+     - 0.0125
+     - 0.0000
+   * - phase_error_deg
+     - 0.0006
+     - -0.0008
+     - 0.0000
+     - -0.0011
+     - 0.0013
+     - 0.0000
+   * - noise, transistors and model (uV)
+     - 131.5, 127.8
+     - 131.5, 127.8
+     - 125.5, 122.3
+     - 125.5, 122.3
+     - 136.6, 132.3
+     - 136.6, 132.3
+   * - recovery, transistors and model (us)
+     - 56.84, 57.11
+     - 56.84, 57.52
+     - 56.66, 57.17
+     - 56.66, 58.01
+     - 56.61, 56.55
+     - 56.61, 57.34
+   * - overload_difference_mv
+     - 68.0
+     - 9.7
+     - 32.0
+     - 12.0
+     - 15.4
+     - 10.8
+   * - overload top, transistors and model (V)
+     - 1.772, 1.703
+     - 1.772, 1.775
+     - 1.596, 1.526
+     - 1.596, 1.602
+     - 1.946, 1.868
+     - 1.946, 1.947
+
+The model's noise stays 2.5 to 3.2% low at every corner, as before. At tt the transistor
+run puts 33.9 uV on the driver cell against 27.9 uV from the model's three driver
+resistors, so its amplifier gives about 19 uV, and the bias cell gives 10.5 uV. No model
+source stands for either.
 
 The second planted circuit fault (tests/faults/capbank_unit_half_area.patch) draws the
 bank's units at half area. On a patched copy the model bench at tt reads bank_unit_ff

@@ -20,11 +20,33 @@ AA_FREQUENCY = 1e6
 GAIN_CODES = 64
 PHASE_CODES = 16
 
-# kit resistors of the phase stage, driver and anti-alias pole, as drawn in spice/
-UNITS = {"phase_unit": ("sky130_fd_pr__res_high_po_0p35", 19.13),
-         "driver_unit": ("sky130_fd_pr__res_high_po_1p41", 85.63),
-         "aa_unit": ("sky130_fd_pr__res_high_po_1p41", 35.21)}
-PHASE_UNITS = 10
+# kit resistors between two nodes of a cell, read from the cell's netlist: (cell, node, node)
+NETWORKS = {"ph_rin": ("phase", "cin", "vg"), "ph_rfb": ("phase", "vg", "fb"),
+            "dr_rin": ("driver", "in", "vg"), "r_aa": ("driver", "drv", "out")}
+NETWORK_V = 0.05
+KIT_RESISTOR = re.compile(r"(?i)^(x\S*)\s+(.+?)\s+(sky130_fd_pr__res_\w+)(\s.*)?$")
+
+# each amplifier's output and feedback return on resmira_core, with an ammeter between them
+AMPLIFIERS = {"tia": ("tia_out", "tia_fb"), "ph": ("ph_out", "ph_fb"), "dr": ("drv", "drv_fb")}
+PROBED_CORE = ("x1 vdd 0 iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 "
+               "ib_tia ib_tia ib_ph ib_ph ib_drv ib_drv resmira_core")
+PROBED_NODES = ("v(tia_out) v(iin) v(x1.vmid_tia) i(vsense_tia) v(ph_out) v(x1.xphase.vg) v(x1.vmid) i(vsense_ph) "
+                "v(drv) v(x1.xdriver.vg) i(vsense_dr) v(out)")
+# two-pole fits are checked over this band
+FIT_CHECK = (10e3, 10e6)
+
+# TIA input held: a farad-scale capacitor keeps its output at AC ground down to 1 Hz
+HOLD_F = 1e6
+
+# clipping: the TIA's output against its own current, out to the overload's peak
+CLIP_STEP_A = 50e-6
+# a virtual ground this far off means the loop is open
+CLIPPED_V = 0.1
+
+# amplifier slew: the driver as drawn, a step of this size either way about mid-rail
+SLEW_STEP_V = 0.5
+SLEW_EDGE = 1e-9
+SLEW_HOLD = 2e-6
 
 # overload: three cycles of 100 kHz at five times full scale through the bench coil; a
 # second source starts in antiphase at the end, so the burst stops at a zero crossing
@@ -133,7 +155,11 @@ def two_pole(frequency, gain):
     a0 = abs(gain[0])
     at_tone = np.argmin(np.abs(frequency - TONE))
     tone, magnitude = frequency[at_tone], abs(gain[at_tone])
-    high = (frequency >= 1e6) & (np.abs(gain) >= 3.0)
+    # Near the crossing the output impedance is no longer rout, and the gain with rout taken
+    # out turns up again, so the band stops where the gain first falls below 3.
+    low_gain = np.nonzero((frequency >= 1e6) & (np.abs(gain) < 3.0))[0]
+    top = frequency[low_gain[0]] if len(low_gain) else np.inf
+    high = (frequency >= 1e6) & (frequency < top)
     f, a = frequency[high], gain[high]
     f1, f2 = a0 / magnitude * tone, 100e6
     for _ in range(4):
@@ -143,6 +169,43 @@ def two_pole(frequency, gain):
         f2 = float(np.exp(least_squares(residual, [np.log(f2)], bounds=(np.log(1e6), np.log(1e10))).x[0]))
         f1 = tone / math.sqrt((a0 / magnitude) ** 2 / (1 + (tone / f2) ** 2) - 1)
     return a0, f1, f2
+
+
+def two_pole_error(frequency, gain, a0, f1, f2):
+    """Worst gain (dB) and phase (degrees) of the fitted poles against the measured gain over FIT_CHECK."""
+    band = (frequency >= FIT_CHECK[0]) & (frequency <= FIT_CHECK[1])
+    fitted = a0 / ((1 + 1j * frequency[band] / f1) * (1 + 1j * frequency[band] / f2))
+    ratio = fitted / gain[band]
+    return float(np.max(np.abs(20 * np.log10(np.abs(ratio))))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+
+
+def amplifier_terms(frequency, columns, parameters, injected=None):
+    """Each amplifier's output, input difference and output current in one chain_ac run.
+
+    The current is the ammeter's (feedback network) plus the next stage's input, taken from
+    its fitted elements, less the injected ampere of a run that drives this output.
+    """
+    tia_out, inn, vmid_tia, tia_sense, ph_out, ph_vg, vmid, ph_sense, drv, dr_vg, dr_sense, out = columns
+    s = 2j * math.pi * frequency
+    terms = {
+        "tia": (tia_out, vmid_tia - inn,
+                tia_sense + (tia_out - ph_vg) / (parameters["ph_rin"] + 1 / (s * parameters["ph_cin_f"]))),
+        "ph": (ph_out, vmid - ph_vg, ph_sense + (ph_out - dr_vg) / parameters["dr_rin"]),
+        "dr": (drv, vmid - dr_vg, dr_sense + (drv - out) / parameters["r_aa"]),
+    }
+    if injected:
+        output, difference, current = terms[injected]
+        terms[injected] = (output, difference, current - 1.0)
+    return terms
+
+
+def open_loop(driven, injected):
+    """Unloaded gain A and output impedance Z from two runs, each obeying V(out) = A Vd - Z I."""
+    (out_a, difference_a, current_a), (out_b, difference_b, current_b) = driven, injected
+    determinant = difference_b * current_a - difference_a * current_b
+    gain = (out_b * current_a - out_a * current_b) / determinant
+    impedance = (difference_a * out_b - difference_b * out_a) / determinant
+    return gain, impedance
 
 
 # transistor simulations
@@ -178,17 +241,24 @@ PHASE_PINS = ["vp3", "vp2", "vp1", "vp0"]
 
 
 def chain_ac(bench, gcode, pcode):
-    """Open-loop gains of the three amplifiers, the ladder and bank seen in place, the AA pole."""
+    """The amplifiers in place, driven from iin and then each at its own output; the ladder and bank."""
+    injections = []
+    for name, (output, _) in AMPLIFIERS.items():
+        injections += ["alter @isrc[acmag] = 0", f"alter @iinject_{name}[acmag] = 1", "ac dec 10 10 300meg",
+                       f"wrdata inject_{name}.dat {PROBED_NODES}", "setplot const",
+                       f"alter @iinject_{name}[acmag] = 0", "alter @isrc[acmag] = 1"]
     body = "\n".join([
         codes_line(gcode, pcode),
         *supply_lines(),
-        "isrc 0 iin dc 0 ac 1", CORE, "cadc out 0 2p",
+        "isrc 0 iin dc 0 ac 1", PROBED_CORE, "cadc out 0 2p",
+        *[f"vsense_{name} {output} {ret} 0" for name, (output, ret) in AMPLIFIERS.items()],
+        *[f"iinject_{name} 0 {output} dc 0 ac 0" for name, (output, _) in AMPLIFIERS.items()],
         ".control",
         "let supply = @vsup[dc]",
         "ac dec 10 10 300meg",
-        "wrdata amplifiers.dat v(tia_out) v(iin) v(ph_out) v(x1.xphase.vg) v(drv) v(x1.xdriver.vg) v(out) "
-        "v(x1.vmid_tia) v(x1.vmid)",
+        f"wrdata amplifiers.dat {PROBED_NODES}",
         "setplot const",
+        *injections,
         # gain codes at a low tone: the ladder's conductance and Cf
         *code_loop("ladder", GAIN_CODES, GAIN_PINS, False,
                    [f"ac lin 1 {LADDER_FREQUENCY:g} {LADDER_FREQUENCY:g}", "let y = 1/(v(iin) - v(tia_out))"]),
@@ -219,16 +289,65 @@ def bank_table(bench):
     return admittance.imag / (2 * math.pi * TONE)
 
 
+def subckt(name, netlist):
+    """Ports and instance lines of a cell, from the netlist under test or else from spice/."""
+    for path in [Path(netlist), *sorted((ROOT / "spice").glob("*.spice"))]:
+        text = re.sub(r"\n\+", " ", path.read_text())
+        found = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+        if found:
+            ports = [port for port in found[1].split() if "=" not in port]
+            return ports, found[2].splitlines()
+    raise tester.SimulationError(f"no .subckt {name} in {netlist} or spice/")
+
+
 def resistors(bench):
-    """The kit's resistors that the phase stage, driver and AA pole are drawn from, at 1 V."""
+    """Each network of NETWORKS as drawn: the cell's kit resistors alone, one end driven against the other."""
     lines = []
-    for n, (name, (model, length)) in enumerate(UNITS.items()):
-        lines += [f"v{n} t{n} 0 1", f"x{n} t{n} 0 0 {model} L={length} mult=1 m=1"]
+    for n, (name, (cell, first, second)) in enumerate(NETWORKS.items()):
+        ports, body = subckt(cell, bench.netlist)
+        devices = [match for line in body if (match := KIT_RESISTOR.match(line.strip()))]
+        nodes = {node for match in devices for node in match[2].split()}
+        if not {first, second} <= nodes:
+            raise tester.SimulationError(f"{name}: {cell} has no kit resistor on {first} and {second}")
+
+        # The other ports go to ground and the inner nodes through 1 Tohm, so no node floats;
+        # only the driven end's current is taken.
+        def node(label):
+            return "0" if label in ports and label not in (first, second) else f"n{n}_{label}"
+        for match in devices:
+            lines.append(" ".join([f"{match[1]}_{n}", *map(node, match[2].split()), match[3], match[4] or ""]))
+        lines += [f"rleak{n}_{label} n{n}_{label} 0 1e12" for label in sorted(nodes) if node(label) != "0"
+                  and label not in (first, second)]
+        lines += [f"va{n} n{n}_{first} 0 {{vdd/2 + {NETWORK_V:g}}}", f"vb{n} n{n}_{second} 0 {{vdd/2}}"]
+    count = range(len(NETWORKS))
     body = "\n".join(lines + [".control", "op",
-                              *[f"let r{n} = -1/i(v{n})" for n in range(len(UNITS))],
-                              *[f"echo unit {n} $&r{n} 0" for n in range(len(UNITS))], ".endc"])
-    values = echoed(bench.transistors("resistors", body), "unit", len(UNITS)).real
-    return dict(zip(UNITS, values))
+                              *[f"let r{n} = -{NETWORK_V:g}/i(va{n})" for n in count],
+                              *[f"echo network {n} $&r{n} 0" for n in count], ".endc"])
+    values = echoed(bench.transistors("resistors", body), "network", len(NETWORKS)).real
+    return dict(zip(NETWORKS, values))
+
+
+def input_capacitance(bench, gcode):
+    """Capacitance from the TIA's inn to AC ground at the tone, with its output and vmid_tia held.
+    The feedback's current is left out."""
+    body = "\n".join([
+        codes_line(gcode, 0),
+        "vsup vdd 0 {vdd}",
+        "vref ref 0 {vdd/2}",
+        "xbias vdd 0 ib_tia ib_ph ib_drv bias",
+        "xtia vdd 0 ib_tia ref inn out fb g5 g4 g3 g2 g1 g0 tia",
+        "vsense out fb 0",
+        f"chold out 0 {HOLD_F:g}",
+        "isrc 0 inn dc 0 ac 1",
+        ".control",
+        f"ac lin 1 {TONE:g} {TONE:g}",
+        "let y = (1 + i(vsense))/v(inn)",
+        "let yr = real(y)",
+        "let yi = imag(y)",
+        "echo input 0 $&yr $&yi",
+        ".endc",
+    ])
+    return echoed(bench.transistors("input", body), "input", 1)[0].imag / (2 * math.pi * TONE)
 
 
 def references(bench):
@@ -272,7 +391,8 @@ def references(bench):
 
 
 def clipping(bench, gcode, pcode):
-    """TIA output at large input currents either way, and the quiescent supply current."""
+    """Quiescent supply current, and the TIA's output and inputs with a DC current into iin either way."""
+    peak = OVERLOAD_A / tester.TURNS
     body = "\n".join([
         codes_line(gcode, pcode),
         *supply_lines(),
@@ -280,15 +400,32 @@ def clipping(bench, gcode, pcode):
         ".control",
         "op",
         "let supply = -i(vsup)",
-        "echo clip 2 $&supply 0",
-        "dc isrc -3m 3m 3m",
-        "let low = minimum(v(tia_out))",
-        "let high = maximum(v(tia_out))",
-        "echo clip 0 $&low 0",
-        "echo clip 1 $&high 0",
+        "echo clip 0 $&supply 0",
+        f"dc isrc {-peak:g} {peak:g} {CLIP_STEP_A:g}",
+        "wrdata clipping.dat v(tia_out) v(iin) v(x1.vmid_tia) v(vdd)",
         ".endc",
     ])
-    return echoed(bench.transistors("clipping", body), "clip", 3).real
+    supply = echoed(bench.transistors("clipping", body), "clip", 1)[0].real
+    _, out, inn, reference, vdd = extract.read_columns(bench.folder / "clipping.dat", 4)
+    return supply, out, inn, reference, vdd
+
+
+def clip_lines(out, inn, reference, vdd, conductance):
+    """Distance from each rail and the resistance behind it where the TIA's loop is open.
+
+    The current is taken through the ladder, because with the output on a rail the input
+    leaves the supply range and the switches' junctions take part of the source's current.
+    """
+    current = (out - inn) * conductance
+    clipped = np.abs(inn - reference) > CLIPPED_V
+    fits = []
+    for side, distance in ((current < 0, out), (current > 0, vdd - out)):
+        points = clipped & side
+        if points.sum() < 3:
+            raise tester.SimulationError("the TIA does not clip within the overload's peak current")
+        slope, intercept = np.polyfit(np.abs(current[points]), distance[points], 1)
+        fits.append((intercept, slope))
+    return fits
 
 
 def input_range(bench):
@@ -317,6 +454,25 @@ def input_range(bench):
         failing = np.nonzero(error >= INPUT_RANGE_V)[0]
         limits.append(float(reference[failing[-1] + 1]) if len(failing) else 0.0)
     return limits
+
+
+def amplifier_slew(bench):
+    """Fastest fall and rise of the driver's amplifier for a step either way at its input."""
+    period = 2 * SLEW_HOLD
+    body = "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vref ref 0 {vdd/2}",
+        "xbias vdd 0 ib_tia ib_ph ib_drv bias",
+        f"vstep in ref pulse({-SLEW_STEP_V:g} {SLEW_STEP_V:g} {SLEW_HOLD / 2:g} {SLEW_EDGE:g} {SLEW_EDGE:g} "
+        f"{SLEW_HOLD:g} {period:g})",
+        "xdriver vdd 0 ib_drv ref in drv drv out driver", f"cadc out 0 {C_ADC:g}",
+        f".tran {SLEW_EDGE:g} {1.5 * period:g} 0 {SLEW_EDGE:g}",
+        ".control", "run", "linearize v(drv)", "wrdata slew.dat v(drv)", ".endc",
+    ])
+    bench.transistors("slew", body)
+    time, drv = extract.read_columns(bench.folder / "slew.dat", 1)
+    slope = np.diff(drv) / np.diff(time)
+    return -float(np.min(slope)), float(np.max(slope))
 
 
 def overload_stimulus():
@@ -453,14 +609,10 @@ def main():
     omega = 2 * math.pi * TONE
     parameters = {}
 
-    # amplifiers, ladder and phase stage in place
+    # ladder, Cf and phase stage in place
     text = chain_ac(bench, gcode, pcode)
-    frequency, (tia_out, inn, ph_out, ph_vg, drv, dr_vg, out, vmid_tia, vmid) = table(bench.folder / "amplifiers.dat", 9)
-    # the references carry a little signal through the input pairs' capacitance
-    for prefix, gain in (("tia", tia_out / (vmid_tia - inn)), ("ph", ph_out / (vmid - ph_vg)),
-                         ("dr", drv / (vmid - dr_vg))):
-        a0, f1, f2 = two_pole(frequency, gain)
-        parameters.update({f"{prefix}_a0": a0, f"{prefix}_f1": f1, f"{prefix}_f2": f2})
+    frequency, columns = table(bench.folder / "amplifiers.dat", 12)
+    _, inn, vmid_tia, _, ph_out, _, _, _, drv, dr_vg, _, out = columns
     at_tone = np.argmin(np.abs(frequency - TONE))
 
     ladder = echoed(text, "ladder", GAIN_CODES)
@@ -477,32 +629,63 @@ def main():
     rho = echoed(text, "phase", PHASE_CODES)
     slope_re, intercept_re = np.polyfit(bank, rho.real, 1)
     slope_im, intercept_im = np.polyfit(bank, rho.imag, 1)
-    c_in = 1 / slope_re
+    c_series = 1 / slope_re
     r_in = slope_im / omega
-    g_fb = (omega * r_in * c_in * intercept_re - intercept_im) / (omega * r_in ** 2 * c_in + 1 / (omega * c_in))
-    c_fixed = c_in * (intercept_re - r_in * g_fb)
-    parameters.update({"ph_cin_f": c_in, "ph_rin": r_in, "ph_rfb": 1 / g_fb, "ph_c0": c_fixed + bank[0]})
+    g_fb = (omega * r_in * c_series * intercept_re - intercept_im) / (omega * r_in ** 2 * c_series + 1 / (omega * c_series))
+    c_fixed = c_series * (intercept_re - r_in * g_fb)
+    parameters.update({"ph_cin_f": c_series, "ph_rin": r_in, "ph_rfb": 1 / g_fb, "ph_c0": c_fixed + bank[0]})
 
-    # driver ratio and the anti-alias pole, on the kit's resistors
-    units = resistors(bench)
+    # driver ratio and the anti-alias pole, on the kit's resistors as drawn
+    drawn = resistors(bench)
     ratio = (ph_out[at_tone] - dr_vg[at_tone]) / (dr_vg[at_tone] - drv[at_tone])
-    parameters["dr_rin"] = units["driver_unit"]
-    parameters["dr_rfb"] = units["driver_unit"] / ratio.real
-    parameters["r_aa"] = units["aa_unit"]
+    parameters["dr_rin"] = drawn["dr_rin"]
+    parameters["dr_rfb"] = drawn["dr_rin"] / ratio.real
+    parameters["r_aa"] = drawn["r_aa"]
     at_aa = np.argmin(np.abs(frequency - AA_FREQUENCY))
     tau = (drv[at_aa] / out[at_aa]).imag / (2 * math.pi * frequency[at_aa])
-    parameters["c_aa"] = tau / units["aa_unit"] - C_ADC
+    parameters["c_aa"] = tau / drawn["r_aa"] - C_ADC
     parameters.update(references(bench))
 
-    # swing and slew from the transistor TIA
-    low, high, supply = clipping(bench, gcode, pcode)
+    # The input pair couples inn onto vmid_tia through its tail. c_pair gives the model's
+    # vmid_tia section the share of inn measured in place, and the rest of the capacitance
+    # at inn, seen with vmid_tia held, goes to vss.
+    share = vmid_tia[at_tone] / inn[at_tone]
+    reference = 1j * omega * parameters["c_ref"] + 1 / parameters["r_ref"]
+    parameters["c_pair"] = float((share * reference / (1j * omega * (1 - share))).real)
+    parameters["c_in"] = input_capacitance(bench, gcode) - parameters["c_pair"]
+
+    # Amplifiers: the output impedance at the tone from the run that drives each output,
+    # then the gain with that resistance taken out of the load, so the model's rout and
+    # load give back the gain measured in place.
+    driven = amplifier_terms(frequency, columns, parameters)
+    impedance = {}
+    for name in AMPLIFIERS:
+        injected = amplifier_terms(frequency, table(bench.folder / f"inject_{name}.dat", 12)[1], parameters, name)
+        impedance[name] = open_loop(driven[name], injected[name])[1][at_tone]
+    parameters["tia_rout"] = impedance["tia"].real
+    parameters["amp_rout"] = (impedance["ph"].real + impedance["dr"].real) / 2
+    fit_error = {}
+    # gain against the pair's input difference, because the references carry a little signal
+    # through the pairs' capacitance
+    for prefix, rout in (("tia", parameters["tia_rout"]), ("ph", parameters["amp_rout"]), ("dr", parameters["amp_rout"])):
+        output, difference, current = driven[prefix]
+        gain = (output + rout * current) / difference
+        a0, f1, f2 = two_pole(frequency, gain)
+        parameters.update({f"{prefix}_a0": a0, f"{prefix}_f1": f1, f"{prefix}_f2": f2})
+        fit_error[prefix] = two_pole_error(frequency, gain, a0, f1, f2)
+
+    # swing, clipping and slew from the transistor TIA, slew of the small amplifiers
+    supply, clip_out, clip_inn, clip_reference, clip_vdd = clipping(bench, gcode, pcode)
     parameters["idd"] = supply
-    parameters["tia_swing_lo"] = low
-    parameters["tia_swing_hi"] = bench.vdd - high
+    (parameters["tia_swing_lo"], parameters["tia_rclip_lo"]), (parameters["tia_swing_hi"], parameters["tia_rclip_hi"]) = \
+        clip_lines(clip_out, clip_inn, clip_reference, clip_vdd, conductance[gcode])
     parameters["tia_vcm_min"], parameters["amp_vcm_min"] = input_range(bench)
     overload_time, overload_out = overload_transistors(bench, gcode, pcode)
     slope = np.abs(np.diff(overload_out) / np.diff(overload_time))
     parameters["tia_slew"] = float(np.max(slope))
+    amp_fall, amp_rise = amplifier_slew(bench)
+    # the model's slew is the same both ways
+    parameters["amp_slew"] = (amp_fall + amp_rise) / 2
 
     # noise: the TIA's white and flicker parts from two bands, vmid_tia and the phase
     # stage's resistors scaled to their blocks' shares
@@ -541,21 +724,35 @@ def main():
     print(f"tia_a0_db = {20 * math.log10(parameters['tia_a0']):.4g}")
     print(f"tia_gbw_mhz = {parameters['tia_a0'] * parameters['tia_f1'] / 1e6:.4g}")
     print(f"tia_f2_mhz = {parameters['tia_f2'] / 1e6:.4g}")
+    print(f"tia_fit_error_db = {fit_error['tia'][0]:.3g}")
+    print(f"tia_fit_error_deg = {fit_error['tia'][1]:.3g}")
+    print(f"amp_fit_error_db = {max(fit_error['ph'][0], fit_error['dr'][0]):.3g}")
+    print(f"amp_fit_error_deg = {max(fit_error['ph'][1], fit_error['dr'][1]):.3g}")
+    print(f"tia_rout_ohm = {parameters['tia_rout']:.4g}")
+    print(f"amp_rout_ohm = {parameters['amp_rout']:.4g}")
     print(f"tia_cf_pf = {parameters['cf'] * 1e12:.4g}")
+    print(f"tia_cin_pf = {parameters['c_in'] * 1e12:.4g}")
+    print(f"tia_cpair_pf = {parameters['c_pair'] * 1e12:.4g}")
     print(f"ladder_fit_error_pct = {100 * ladder_residual / parameters['g_bit0']:.4g}")
     print(f"bank_unit_ff = {parameters['c_bit0'] * 1e15:.4g}")
     print(f"bank_fit_error_pct = {100 * bank_residual / parameters['c_bit0']:.4g}")
     print(f"phase_c0_pf = {parameters['ph_c0'] * 1e12:.4g}")
     print(f"phase_rin_kohm = {parameters['ph_rin'] / 1e3:.5g}")
     print(f"phase_rfb_kohm = {parameters['ph_rfb'] / 1e3:.5g}")
-    print(f"phase_units_kohm = {PHASE_UNITS * units['phase_unit'] / 1e3:.5g}")
+    print(f"phase_rin_drawn_kohm = {drawn['ph_rin'] / 1e3:.5g}")
+    print(f"phase_rfb_drawn_kohm = {drawn['ph_rfb'] / 1e3:.5g}")
     print(f"noise_transistors_uv = {1e6 * math.sqrt(sum(band['total'] for band in measured)):.4g}")
     print(f"noise_model_uv = {1e6 * math.sqrt(sum(value ** 2 for value in model_noise)):.4g}")
     print(f"tia_white_nv = {parameters['tia_white'] * 1e9:.4g}")
     print(f"tia_flicker_corner_khz = {parameters['tia_corner'] / 1e3:.4g}")
     print(f"tia_swing_lo_v = {parameters['tia_swing_lo']:.4g}")
     print(f"tia_swing_hi_v = {parameters['tia_swing_hi']:.4g}")
+    print(f"tia_rclip_lo_ohm = {parameters['tia_rclip_lo']:.4g}")
+    print(f"tia_rclip_hi_ohm = {parameters['tia_rclip_hi']:.4g}")
     print(f"tia_slew_v_per_us = {parameters['tia_slew'] / 1e6:.4g}")
+    print(f"amp_slew_v_per_us = {parameters['amp_slew'] / 1e6:.4g}")
+    print(f"amp_fall_v_per_us = {amp_fall / 1e6:.4g}")
+    print(f"amp_rise_v_per_us = {amp_rise / 1e6:.4g}")
     print(f"tia_input_floor_v = {parameters['tia_vcm_min']:.4g}")
     print(f"amp_input_floor_v = {parameters['amp_vcm_min']:.4g}")
     print(f"recovery_transistors_us = {recovery_us(overload_time, overload_out):.4g}")

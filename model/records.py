@@ -84,7 +84,7 @@ LAG_SIGMA_DEG = 0.028
 
 RESISTORS = ("ph_rin", "ph_rfb", "dr_rin", "dr_rfb", "r_aa", "r_mid", "r_ref")
 CONDUCTANCES = ("g_base", "g_bit0", "g_bit1", "g_bit2", "g_bit3", "g_bit4", "g_bit5")
-CAPACITORS = ("cf", "c_bit0", "c_bit1", "c_bit2", "c_bit3", "ph_cin_f", "ph_c0", "c_aa", "c_mid", "c_ref")
+CAPACITORS = ("cf", "c_in", "c_bit0", "c_bit1", "c_bit2", "c_bit3", "ph_cin_f", "ph_c0", "c_aa", "c_mid", "c_ref")
 
 
 class RecordError(RuntimeError):
