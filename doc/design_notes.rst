@@ -430,7 +430,7 @@ model's virtual ground was 1.4% too quiet.
 
 The TIA's clipping comes from a DC sweep of the current into iin to the overload's peak
 (2 mA). Where the virtual ground is more than 0.1 V off, the output lies on a straight
-line from each rail: within 15 mV of the rail at no current, and then 3.8 ohm times the
+line from each rail: within 17 mV of the rail at no current, and then 3.8 ohm times the
 current sinking and 49 ohm sourcing at tt. The current is taken through the ladder,
 because near 2 mA sourcing inn falls below vss and the switches' junctions take part of
 the source's current. The old fit took the swing at 3 mA, 94 mV below vdd, which held
