@@ -442,6 +442,14 @@ V/us falling and 42 V/us rising at tt, and the model takes the mean for both. Th
 amplifiers are not fitted for clipping. They take the TIA's swing with no current
 limit of their own, because only tia_out is compared in overload.
 
+At power-up vmid_tia stays near ground for milliseconds while the coil holds inn near
+ground, and the new OTA, starved, then parks its output at 0.53 V (tt), sourcing 0.41 mA
+into the ladder. The old OTA sat at the rail there. The state is reached only through
+the supply ramp: an operating point of the same block finds the output at 2 mV, so the
+bench takes it from a 50 us transient of the TIA block with the supply ramped over 10 us
+(0.45 to 0.58 V over the corners). The model's starved stage one settles within 0.1 us
+towards tia_rest, which puts the output there, while its gain stays a thousandth of A0.
+
 .. list-table::
    :header-rows: 1
    :widths: 24 24 26 26
@@ -499,6 +507,19 @@ limit of their own, because only tia_out is compared in overload.
      - With the new OTA's c1 of about 220 pF, stage one's limited current of 5 mA wound
        it 2.8 V past the rail, and the output left the rail 0.15 us late each half cycle
      - The clamp takes stage one's whole current within about 30 mV (9.7 mV and 57.5 us)
+   * - Starved TIA resting at ground, as for the old OTA
+     - make powerup: from 20 to 100 us the model's tia_out sat 0.53 V below the
+       transistors' (0.001 to 0.09 V against 0.533 V)
+     - The new OTA, starved with inn held by the coil, parks its output at 0.53 V
+     - tia_rest, fitted from the ramped block (largest difference after 20 us 4.8 mV)
+   * - Noise scale factors of vmid_tia and the phase resistors as fitted since 353da4e
+     - Nothing, but the model's noise was 2.5 to 3.2% low; a refit after changing the
+       file's defaults moved vmid_tia_noise from 1.01 to 1.63 with nothing else changed
+     - The runs that give each source its unit share used the file's defaults for both
+       factors, so each fit was a ratio to the defaults (0.86 to 1.16 at 986c96b, with
+       1.63 in the file)
+     - Both factors set to 1 in those runs (1.3 to 1.5% low, the driver's amplifier and
+       the bias cell having no source in the model)
 
 The overload check runs three cycles of 100 kHz at five times full scale through the
 bench coil into both the transistor chain and the model. Both TIAs clip within 6 mV of
@@ -537,11 +558,11 @@ signoff/resmira.toml model --corner CORNER --samples 0 -j 1``), before this fit 
      - 0.0000
    * - noise, transistors and model (uV)
      - 131.5, 127.8
-     - 131.5, 127.8
+     - 131.5, 129.7
      - 125.5, 122.3
-     - 125.5, 122.3
+     - 125.5, 123.9
      - 136.6, 132.3
-     - 136.6, 132.3
+     - 136.6, 134.6
    * - recovery, transistors and model (us)
      - 56.84, 57.11
      - 56.84, 57.52
@@ -564,16 +585,10 @@ signoff/resmira.toml model --corner CORNER --samples 0 -j 1``), before this fit 
      - 1.946, 1.868
      - 1.946, 1.947
 
-The model's noise stays 2.5 to 3.2% low at every corner, as before. At tt the transistor
-run puts 33.9 uV on the driver cell against 27.9 uV from the model's three driver
-resistors, so its amplifier gives about 19 uV, and the bias cell gives 10.5 uV. No model
-source stands for either.
-
-The second planted circuit fault (tests/faults/capbank_unit_half_area.patch) draws the
-bank's units at half area. On a patched copy the model bench at tt reads bank_unit_ff
-30.1 fF against 59.0 with the same gain agreement (``signoff sim signoff/resmira.toml
-model --corner tt``, outside CI), and the trim at ff_hot ends on phase code 15 at 4.2
-degrees, so sign-off catches it by the phase row.
+The model's noise is 1.3 to 1.5% low at every corner. At tt the transistor run puts 33.9
+uV on the driver cell against 27.9 uV from the model's three driver resistors, so its
+amplifier gives about 19 uV, and the bias cell gives 10.5 uV. No model source stands for
+either.
 
 The TIA with its input open
 ---------------------------

@@ -43,6 +43,11 @@ CLIP_STEP_A = 50e-6
 # a virtual ground this far off means the loop is open
 CLIPPED_V = 0.1
 
+# the TIA starved at power-up: supply ramp and run
+STARVED_RAMP = 10e-6
+STARVED_RUN = 50e-6
+STARVED_STEP = 20e-9
+
 # amplifier slew: the driver as drawn, a step of this size either way about mid-rail
 SLEW_STEP_V = 0.5
 SLEW_EDGE = 1e-9
@@ -456,6 +461,32 @@ def input_range(bench):
     return limits
 
 
+def starved_output(bench, gcode):
+    """The TIA's output and its current into the ladder with vmid_tia and inn at ground, as at
+    power-up while the coil holds inn near ground.
+
+    The supply is ramped as at power-up, because the operating point finds a second state
+    with the output near ground.
+    """
+    body = "\n".join([
+        codes_line(gcode, 0),
+        f"vsup vdd 0 pwl(0 0 {STARVED_RAMP:g} {{vdd}})",
+        "vref ref 0 0",
+        "vinn inn 0 0",
+        "xbias vdd 0 ib_tia ib_ph ib_drv bias",
+        "xtia vdd 0 ib_tia ref inn out out g5 g4 g3 g2 g1 g0 tia",
+        f".tran {STARVED_STEP:g} {STARVED_RUN:g} 0 {STARVED_STEP:g} uic",
+        ".control",
+        "run",
+        "let level = v(out)[length(v(out)) - 1]",
+        "let current = i(vinn)[length(v(out)) - 1]",
+        "echo starved 0 $&level $&current",
+        ".endc",
+    ])
+    found = echoed(bench.transistors("starved", body), "starved", 1)[0]
+    return found.real, found.imag
+
+
 def amplifier_slew(bench):
     """Fastest fall and rise of the driver's amplifier for a step either way at its input."""
     period = 2 * SLEW_HOLD
@@ -680,6 +711,8 @@ def main():
     (parameters["tia_swing_lo"], parameters["tia_rclip_lo"]), (parameters["tia_swing_hi"], parameters["tia_rclip_hi"]) = \
         clip_lines(clip_out, clip_inn, clip_reference, clip_vdd, conductance[gcode])
     parameters["tia_vcm_min"], parameters["amp_vcm_min"] = input_range(bench)
+    level, current = starved_output(bench, gcode)
+    parameters["tia_rest"] = level + parameters["tia_rout"] * current
     overload_time, overload_out = overload_transistors(bench, gcode, pcode)
     slope = np.abs(np.diff(overload_out) / np.diff(overload_time))
     parameters["tia_slew"] = float(np.max(slope))
@@ -690,9 +723,11 @@ def main():
     # noise: the TIA's white and flicker parts from two bands, vmid_tia and the phase
     # stage's resistors scaled to their blocks' shares
     measured = [grouped_noise(noise_transistors(bench, gcode, pcode, band)) for band in BANDS]
-    unit = dict(parameters, tia_white=1e-9, tia_corner=0.0)
+    # The scale factors are set to 1 here; left out, the card's defaults made each fit a
+    # ratio to the last one.
+    unit = dict(parameters, tia_white=1e-9, tia_corner=0.0, vmid_tia_noise=1.0, phase_noise=1.0)
     white = [noise_model(bench, unit, gcode, pcode, band) for band in BANDS]
-    unit = dict(parameters, tia_white=1e-9, tia_corner=1.0)
+    unit = dict(parameters, tia_white=1e-9, tia_corner=1.0, vmid_tia_noise=1.0, phase_noise=1.0)
     flicker = [noise_model(bench, unit, gcode, pcode, band)["tia_flicker"] ** 2 for band in BANDS]
     rows = np.array([[white[n]["tia_white"] ** 2, flicker[n]] for n in range(len(BANDS))])
     squares = np.linalg.solve(rows, [measured[n]["tia"] for n in range(len(BANDS))])
@@ -755,6 +790,7 @@ def main():
     print(f"amp_rise_v_per_us = {amp_rise / 1e6:.4g}")
     print(f"tia_input_floor_v = {parameters['tia_vcm_min']:.4g}")
     print(f"amp_input_floor_v = {parameters['amp_vcm_min']:.4g}")
+    print(f"tia_starved_v = {level:.4g}")
     print(f"recovery_transistors_us = {recovery_us(overload_time, overload_out):.4g}")
     print(f"recovery_model_us = {recovery_us(model_time, model_out):.4g}")
     after = overload_time > OVERLOAD_STOP

@@ -22,15 +22,18 @@
 // The clamp on stage one takes its whole current within about WINDUP. A fixed 1 mS let a
 // slow stage one (c1 of 200 pF) wind up by volts and leave the rail late.
 // The nfet pair's tail starves with its inputs below vcm_min, and stage one with it. A
-// thousandth of it is kept, so Newton still sees the loop from a guess near ground.
-`define AMPLIFIER(vp, vn, s1, s2, o, a0, f1, f2, slew, swing_lo, swing_hi, rout, rclip_lo, rclip_hi, vcm_min) \
+// thousandth of it is kept, so Newton still sees the loop from a guess near ground. A
+// starved stage one settles within T_STARVED towards rest, where the TIA's output parks
+// at power-up while the coil holds inn near ground.
+`define AMPLIFIER(vp, vn, s1, s2, o, a0, f1, f2, slew, swing_lo, swing_hi, rout, rclip_lo, rclip_hi, vcm_min, rest) \
     tail = `FLOOR + (1.0 - `FLOOR)*0.5*(1.0 + tanh((V(vp, vss) - (vcm_min))/`W_INPUT)); \
-    gm1 = tail*(a0)/`R_STAGE1; \
     c1 = 1.0/(`M_TWO_PI*(f1)*`R_STAGE1); \
+    gs1 = 1.0/`R_STAGE1 + (1.0 - tail)*c1/`T_STARVED; \
+    gm1 = tail*(a0)*gs1; \
     imax1 = tail*(slew)*c1; \
     lo = V(vss) + (swing_lo); \
     hi = V(vdd) - (swing_hi); \
-    I(s1, vss) <+ -imax1*tanh(gm1*V(vp, vn)/(imax1 + `I_LEAK)) + V(s1, vss)/`R_STAGE1 + c1*ddt(V(s1, vss)); \
+    I(s1, vss) <+ -imax1*tanh(gm1*V(vp, vn)/(imax1 + `I_LEAK)) + (V(s1, vss) - (1.0 - tail)*(rest))*gs1 + c1*ddt(V(s1, vss)); \
     I(s1, vss) <+ max(`G_CLAMP, imax1/`WINDUP)*(`SOFTPLUS(V(s1) - hi - `OVERDRIVE, `W_CLAMP) - `SOFTPLUS(lo - `OVERDRIVE - V(s1), `W_CLAMP)); \
     I(s2, vss) <+ V(s2, s1)/`R_STAGE2 + ddt(V(s2, vss))/(`M_TWO_PI*(f2)*`R_STAGE2); \
     drive = (`CLAMP(V(s2), lo - `OVERDRIVE, hi + `OVERDRIVE, `W_CLAMP) - V(o))/(rout); \
@@ -45,6 +48,7 @@
 `define W_INPUT 0.02
 `define I_LEAK 1.0e-15
 `define FLOOR 1.0e-3
+`define T_STARVED 1.0e-7
 
 module resmira_coil(pri, iin);
     inout pri, iin;
@@ -88,7 +92,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     parameter real c_mid = 4.1449e-10 from (0:inf);
     parameter real r_ref = 3.0493e+07 from (0:inf);
     parameter real c_ref = 2.042e-10 from (0:inf);
-    parameter real vmid_tia_noise = 1.0055 from [0:inf);
+    parameter real vmid_tia_noise = 1.6421 from [0:inf);
 
     // TIA amplifier
     parameter real tia_a0 = 1.8166e+05 from (0:inf);
@@ -101,6 +105,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     parameter real tia_rclip_lo = 3.7566 from (0:inf);
     parameter real tia_rclip_hi = 49.347 from (0:inf);
     parameter real tia_vcm_min = 0.345 from [0:inf);
+    parameter real tia_rest = 0.5566 from [0:inf);
     parameter real tia_rout = 61.374 from (0:inf);
     parameter real tia_white = 3.1855e-09 from [0:inf);
     parameter real tia_corner = 12305 from [0:inf);
@@ -127,7 +132,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     parameter real c_bit1 = 1.1794e-13 from [0:inf);
     parameter real c_bit2 = 2.3588e-13 from [0:inf);
     parameter real c_bit3 = 4.7176e-13 from [0:inf);
-    parameter real phase_noise = 0.9996 from [0:inf);
+    parameter real phase_noise = 1.0729 from [0:inf);
 
     // phase and driver amplifiers
     parameter real dr_a0 = 8000.4 from (0:inf);
@@ -135,6 +140,8 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     parameter real dr_f2 = 1e+10 from (0:inf);
     // Both small amplifiers take the driver's slew and the mean of their output resistances.
     // They are not fitted for clipping: their swing is the TIA's and nothing limits their current.
+    // Starved, they rest at ground (not fitted): at power-up neither has its input held as
+    // the coil holds the TIA's, so their own feedback sets where they sit.
     parameter real amp_slew = 5.1181e+07 from (0:inf);
     parameter real amp_rout = 320.84 from (0:inf);
     parameter real amp_vcm_min = 0.39 from [0:inf);
@@ -149,7 +156,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     parameter real c_aa = 2.2883e-13 from [0:inf);
     parameter real c_adc = 2e-12 from [0:inf);
 
-    real supply, tail, gm1, c1, imax1, lo, hi, drive, kt4;
+    real supply, tail, gs1, gm1, c1, imax1, lo, hi, drive, kt4;
     real g_ladder, c_phase;
 
     analog begin
@@ -177,7 +184,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
         V(tia_inp, vmid_tia) <+ white_noise(tia_white*tia_white, "tia_white")
             + flicker_noise(tia_white*tia_white*tia_corner, 1.0, "tia_flicker");
         `AMPLIFIER(tia_inp, iin, tia_s1, tia_s2, tia_out, tia_a0, tia_f1, tia_f2, tia_slew,
-                   tia_swing_lo, tia_swing_hi, tia_rout, tia_rclip_lo, tia_rclip_hi, tia_vcm_min)
+                   tia_swing_lo, tia_swing_hi, tia_rout, tia_rclip_lo, tia_rclip_hi, tia_vcm_min, tia_rest)
         I(tia_out, iin) <+ g_ladder*V(tia_out, iin) + white_noise(kt4*g_ladder, "ladder");
         I(tia_out, iin) <+ cf*ddt(V(tia_out, iin));
         I(iin, vss) <+ c_in*ddt(V(iin, vss));
@@ -189,13 +196,13 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
         I(ph_out, ph_vg) <+ V(ph_out, ph_vg)/ph_rfb + white_noise(phase_noise*kt4/ph_rfb, "phase_rfb");
         I(ph_out, ph_vg) <+ c_phase*ddt(V(ph_out, ph_vg));
         `AMPLIFIER(vmid, ph_vg, ph_s1, ph_s2, ph_out, ph_a0, ph_f1, ph_f2, amp_slew,
-                   tia_swing_lo, tia_swing_hi, amp_rout, amp_rout, amp_rout, amp_vcm_min)
+                   tia_swing_lo, tia_swing_hi, amp_rout, amp_rout, amp_rout, amp_vcm_min, 0.0)
 
         // driver: inverting unity stage
         I(ph_out, dr_vg) <+ V(ph_out, dr_vg)/dr_rin + white_noise(kt4/dr_rin, "driver_rin");
         I(drv, dr_vg) <+ V(drv, dr_vg)/dr_rfb + white_noise(kt4/dr_rfb, "driver_rfb");
         `AMPLIFIER(vmid, dr_vg, dr_s1, dr_s2, drv, dr_a0, dr_f1, dr_f2, amp_slew,
-                   tia_swing_lo, tia_swing_hi, amp_rout, amp_rout, amp_rout, amp_vcm_min)
+                   tia_swing_lo, tia_swing_hi, amp_rout, amp_rout, amp_rout, amp_vcm_min, 0.0)
 
         // anti-alias pole into the ADC
         I(drv, out) <+ V(drv, out)/r_aa + white_noise(kt4/r_aa, "r_aa");
