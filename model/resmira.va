@@ -12,15 +12,14 @@
 `define CLAMP(x, lo, hi, w) ((x) - 0.999*(`SOFTPLUS((x) - (hi), w) - `SOFTPLUS((lo) - (x), w)))
 
 // Two-pole amplifier as RC sections. Stage one is a limited transconductance into r1 and
-// c1 (A0, dominant pole, slew = imax1/c1), clamped near the rails so it can't wind up;
-// stage two is the second pole, and the output is its voltage behind rout. A clipped
-// output stage is a switch on its rail, so the output current is held between each rail's
-// clip line (rail less the swing, through rclip), which sits closer to the rail than rout
-// would. A tanh current limit stalled the operating point; these limits are straight
-// lines in V(o) with softplus corners. Stage one may run OVERDRIVE past the rails, so the
-// clip line and not rout sets the output at the overload's current.
-// The clamp on stage one takes its whole current within about WINDUP. A fixed 1 mS let a
-// slow stage one (c1 of 200 pF) wind up by volts and leave the rail late.
+// c1 (A0, dominant pole, slew = imax1/c1); stage two is the second pole, and the output
+// is its voltage behind rout. A clipped output stage is a switch on its rail, so the
+// output current is held between the two clip lines (rail less swing, through rclip).
+// A tanh current limit stalled the operating point, so these limits are straight lines
+// with softplus corners. Stage one is clamped OVERDRIVE past the rails, far enough for
+// the clip line and not rout to set a clipped output, and the clamp takes its whole
+// current within about WINDUP: a fixed 1 mS let a slow stage one (c1 of 200 pF) wind up
+// by volts and leave the rail late.
 // The nfet pair's tail starves with its inputs below vcm_min, and stage one with it. A
 // thousandth of it is kept, so Newton still sees the loop from a guess near ground. A
 // starved stage one settles within T_STARVED towards rest, where the TIA's output parks
