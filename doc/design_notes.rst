@@ -512,6 +512,13 @@ towards tia_rest, which puts the output there, while its gain stays a thousandth
        transistors' (0.001 to 0.09 V against 0.533 V)
      - The new OTA, starved with inn held by the coil, parks its output at 0.53 V
      - tia_rest, fitted from the ramped block (largest difference after 20 us 4.8 mV)
+   * - tia_rest with a starved stage one settling within 0.1 us
+     - make trim-stats: 85 of 3000 model parts found no operating point
+     - The starved stage one's conductance rose to settle fast, but its current limit
+       did not, so it could move only 2.4 mV about rest and Newton lost the loop from a
+       guess near ground
+     - The current limit rises with the conductance, so the starved stage swings as far
+       as before
    * - Noise scale factors of vmid_tia and the phase resistors as fitted since 353da4e
      - Nothing, but the model's noise was 2.5 to 3.2% low; a refit after changing the
        file's defaults moved vmid_tia_noise from 1.01 to 1.63 with nothing else changed

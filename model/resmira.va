@@ -23,13 +23,15 @@
 // The nfet pair's tail starves with its inputs below vcm_min, and stage one with it. A
 // thousandth of it is kept, so Newton still sees the loop from a guess near ground. A
 // starved stage one settles within T_STARVED towards rest, where the TIA's output parks
-// at power-up while the coil holds inn near ground.
+// at power-up while the coil holds inn near ground. Its current limit rises with its
+// conductance, because otherwise it could move only millivolts about rest and Newton
+// lost the loop again.
 `define AMPLIFIER(vp, vn, s1, s2, o, a0, f1, f2, slew, swing_lo, swing_hi, rout, rclip_lo, rclip_hi, vcm_min, rest) \
     tail = `FLOOR + (1.0 - `FLOOR)*0.5*(1.0 + tanh((V(vp, vss) - (vcm_min))/`W_INPUT)); \
     c1 = 1.0/(`M_TWO_PI*(f1)*`R_STAGE1); \
     gs1 = 1.0/`R_STAGE1 + (1.0 - tail)*c1/`T_STARVED; \
     gm1 = tail*(a0)*gs1; \
-    imax1 = tail*(slew)*c1; \
+    imax1 = tail*(slew)*c1*gs1*`R_STAGE1; \
     lo = V(vss) + (swing_lo); \
     hi = V(vdd) - (swing_hi); \
     I(s1, vss) <+ -imax1*tanh(gm1*V(vp, vn)/(imax1 + `I_LEAK)) + (V(s1, vss) - (1.0 - tail)*(rest))*gs1 + c1*ddt(V(s1, vss)); \
