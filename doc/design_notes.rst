@@ -448,7 +448,7 @@ into the ladder. The old OTA sat at the rail there. The state is reached only th
 the supply ramp: an operating point of the same block finds the output at 2 mV, so the
 bench takes it from a 50 us transient of the TIA block with the supply ramped over 10 us
 (0.45 to 0.58 V over the corners). The model's starved stage one settles within 0.1 us
-towards tia_rest, which puts the output there, while its gain stays a thousandth of A0.
+towards tia_rest, which puts the output there, and its gain falls away with its tail.
 
 .. list-table::
    :header-rows: 1
@@ -517,8 +517,20 @@ towards tia_rest, which puts the output there, while its gain stays a thousandth
      - The starved stage one's conductance rose to settle fast, but its current limit
        did not, so it could move only 2.4 mV about rest and Newton lost the loop from a
        guess near ground
-     - The current limit rises with the conductance, so the starved stage swings as far
-       as before
+     - The current limit rises with the conductance
+   * - The same with the transconductance raised as well, so the starved gain stayed a
+       thousandth of A0
+     - make powerup: from 20 to 100 us the model's tia_out swung 0.06 to 1.36 V with the
+       coil's signal, against 0.533 V on the transistors (825 mV apart)
+     - A starved gain of 180 at a bandwidth of about 300 MHz follows inn's 13 mV at
+       100 kHz from rail to rail, while the starved transistors hardly respond
+     - The transconductance stays tail times A0 over r1, so the starved gain falls
+       away; all 3000 parts trimmed and tia_out within 3.3 mV after 20 us
+   * - The small amplifiers starved the same way, resting at ground
+     - make powerup: out 452 mV from the transistors after 20 us, against 345 mV
+     - Pulled to ground, the starved driver left ground later than with r1 alone, while
+       the transistors' driver output leaves it at about 50 us
+     - They keep r1 alone (331 mV)
    * - Noise scale factors of vmid_tia and the phase resistors as fitted since 353da4e
      - Nothing, but the model's noise was 2.5 to 3.2% low; a refit after changing the
        file's defaults moved vmid_tia_noise from 1.01 to 1.63 with nothing else changed

@@ -21,16 +21,18 @@
 // current within about WINDUP: a fixed 1 mS let a slow stage one (c1 of 200 pF) wind up
 // by volts and leave the rail late.
 // The nfet pair's tail starves with its inputs below vcm_min, and stage one with it. A
-// thousandth of it is kept, so Newton still sees the loop from a guess near ground. A
-// starved stage one settles within T_STARVED towards rest, where the TIA's output parks
-// at power-up while the coil holds inn near ground. Its current limit rises with its
-// conductance, because otherwise it could move only millivolts about rest and Newton
-// lost the loop again.
-`define AMPLIFIER(vp, vn, s1, s2, o, a0, f1, f2, slew, swing_lo, swing_hi, rout, rclip_lo, rclip_hi, vcm_min, rest) \
+// thousandth of it is kept, so Newton still sees the loop from a guess near ground.
+// Starved, the TIA's stage one settles within T_STARVED towards rest, where its output
+// parks at power-up while the coil holds inn near ground, and its gain falls away. Its
+// current limit rises with its conductance, so it swings as far as before: one that
+// could move only millivolts about rest lost Newton the loop. The small amplifiers keep
+// r1 alone (T_KEEP): pulled to ground when starved, the driver sat further from its
+// transistors at power-up.
+`define AMPLIFIER(vp, vn, s1, s2, o, a0, f1, f2, slew, swing_lo, swing_hi, rout, rclip_lo, rclip_hi, vcm_min, rest, t_rest) \
     tail = `FLOOR + (1.0 - `FLOOR)*0.5*(1.0 + tanh((V(vp, vss) - (vcm_min))/`W_INPUT)); \
     c1 = 1.0/(`M_TWO_PI*(f1)*`R_STAGE1); \
-    gs1 = 1.0/`R_STAGE1 + (1.0 - tail)*c1/`T_STARVED; \
-    gm1 = tail*(a0)*gs1; \
+    gs1 = 1.0/`R_STAGE1 + (1.0 - tail)*c1/(t_rest); \
+    gm1 = tail*(a0)/`R_STAGE1; \
     imax1 = tail*(slew)*c1*gs1*`R_STAGE1; \
     lo = V(vss) + (swing_lo); \
     hi = V(vdd) - (swing_hi); \
@@ -50,6 +52,7 @@
 `define I_LEAK 1.0e-15
 `define FLOOR 1.0e-3
 `define T_STARVED 1.0e-7
+`define T_KEEP 1.0
 
 module resmira_coil(pri, iin);
     inout pri, iin;
@@ -141,8 +144,6 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
     parameter real dr_f2 = 1e+10 from (0:inf);
     // Both small amplifiers take the driver's slew and the mean of their output resistances.
     // They are not fitted for clipping: their swing is the TIA's and nothing limits their current.
-    // Starved, they rest at ground (not fitted): at power-up neither has its input held as
-    // the coil holds the TIA's, so their own feedback sets where they sit.
     parameter real amp_slew = 5.1181e+07 from (0:inf);
     parameter real amp_rout = 320.84 from (0:inf);
     parameter real amp_vcm_min = 0.39 from [0:inf);
@@ -185,7 +186,7 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
         V(tia_inp, vmid_tia) <+ white_noise(tia_white*tia_white, "tia_white")
             + flicker_noise(tia_white*tia_white*tia_corner, 1.0, "tia_flicker");
         `AMPLIFIER(tia_inp, iin, tia_s1, tia_s2, tia_out, tia_a0, tia_f1, tia_f2, tia_slew,
-                   tia_swing_lo, tia_swing_hi, tia_rout, tia_rclip_lo, tia_rclip_hi, tia_vcm_min, tia_rest)
+                   tia_swing_lo, tia_swing_hi, tia_rout, tia_rclip_lo, tia_rclip_hi, tia_vcm_min, tia_rest, `T_STARVED)
         I(tia_out, iin) <+ g_ladder*V(tia_out, iin) + white_noise(kt4*g_ladder, "ladder");
         I(tia_out, iin) <+ cf*ddt(V(tia_out, iin));
         I(iin, vss) <+ c_in*ddt(V(iin, vss));
@@ -197,13 +198,13 @@ module resmira(vdd, vss, iin, out, g5, g4, g3, g2, g1, g0, p3, p2, p1, p0);
         I(ph_out, ph_vg) <+ V(ph_out, ph_vg)/ph_rfb + white_noise(phase_noise*kt4/ph_rfb, "phase_rfb");
         I(ph_out, ph_vg) <+ c_phase*ddt(V(ph_out, ph_vg));
         `AMPLIFIER(vmid, ph_vg, ph_s1, ph_s2, ph_out, ph_a0, ph_f1, ph_f2, amp_slew,
-                   tia_swing_lo, tia_swing_hi, amp_rout, amp_rout, amp_rout, amp_vcm_min, 0.0)
+                   tia_swing_lo, tia_swing_hi, amp_rout, amp_rout, amp_rout, amp_vcm_min, 0.0, `T_KEEP)
 
         // driver: inverting unity stage
         I(ph_out, dr_vg) <+ V(ph_out, dr_vg)/dr_rin + white_noise(kt4/dr_rin, "driver_rin");
         I(drv, dr_vg) <+ V(drv, dr_vg)/dr_rfb + white_noise(kt4/dr_rfb, "driver_rfb");
         `AMPLIFIER(vmid, dr_vg, dr_s1, dr_s2, drv, dr_a0, dr_f1, dr_f2, amp_slew,
-                   tia_swing_lo, tia_swing_hi, amp_rout, amp_rout, amp_rout, amp_vcm_min, 0.0)
+                   tia_swing_lo, tia_swing_hi, amp_rout, amp_rout, amp_rout, amp_vcm_min, 0.0, `T_KEEP)
 
         // anti-alias pole into the ADC
         I(drv, out) <+ V(drv, out)/r_aa + white_noise(kt4/r_aa, "r_aa");
