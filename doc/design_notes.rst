@@ -649,14 +649,57 @@ Model
 
 model/resmira.va holds the bench coil and the front end, and model/fit.py (the model
 bench) takes its parameters from block simulations at each corner with the extracted
-TIA. The amplifiers' open-loop gains come from one AC run of the core with a current
-source at iin, each as its output over its own input pair's difference (the references
-carry a little signal through the pairs' capacitance, which spoilt the gain below 1 kHz
-until it was counted). The ladder's conductance and Cf come from the same run at 10 kHz
-for every gain code. The phase stage is measured in place: Yfb/Yin from its node
-voltages is a straight line in the bank's capacitance, whose table comes from the
-capbank cell alone, so its slopes and intercepts give Cin, Rin, Rfb and C0. Rin and
-Rfb found this way agree with ten of the kit's units within 0.03% at every corner.
+TIA. The ladder's conductance and Cf come from one AC run of the core with a current
+source at iin, for every gain code at 10 kHz. The phase stage is measured in place:
+Yfb/Yin from its node voltages is a straight line in the bank's capacitance, whose table
+comes from the capbank cell alone, so its slopes and intercepts give Cin, Rin, Rfb and
+C0. Rin and Rfb found this way agree within 0.03% with the kit's resistors as drawn,
+which the bench reads from the phase cell's netlist (the resistors between cin, vg and
+fb), so a change of unit width or length there needs no change in fit.py. The driver's
+Rin and R_aa are read from the driver cell the same way.
+
+Each amplifier is measured in the same run with an ammeter between its output and its
+feedback return, and then in three more AC runs that each inject a current at one
+output. Its output current is the ammeter's plus the next stage's input (from that
+stage's fitted elements), so the two runs give the unloaded gain and the output
+impedance Z at every frequency. The model's rout is the real part of Z at the tone: 61
+ohm for the TIA at tt (flat within 1 ohm from 10 kHz to 10 MHz), and for the small
+amplifiers the mean of the two cells' values, 321 ohm at tt, where Z still has a
+reactive part of about -540 ohm from the dominant pole. The gain is then taken with
+rout's share of the load added back, so the model's rout and load give back the gain
+measured in place. A0 is its value at 10 Hz, the dominant pole puts the gain right at
+the tone, and the second pole follows the phase from 1 MHz up to a gain of 3, measured
+against the pair's input difference because the references carry a little signal
+through the pairs' capacitance.
+
+C_in is the TIA's capacitance from inn to ground at the tone with its output held by a
+1 MF capacitor and vmid_tia by a source, the feedback current left out: 144.9 pF at tt
+(C_in's 84 MIM units, the pair and the switches). Through its tail the pair also carries
+1.46% of inn onto vmid_tia at the tone, which the model gives by c_pair from iin to
+vmid_tia (3.0 pF with the vmid cell's 204 pF); c_in is the rest. Without c_pair the
+model's virtual ground was 1.4% too quiet.
+
+The TIA's clipping comes from a DC sweep of the current into iin to the overload's peak
+(2 mA). Where the virtual ground is more than 0.1 V off, the output lies on a straight
+line from each rail: within 17 mV of the rail at no current, and then 3.8 ohm times the
+current sinking and 49 ohm sourcing at tt. The current is taken through the ladder,
+because near 2 mA sourcing inn falls below vss and the switches' junctions take part of
+the source's current. The old fit took the swing at 3 mA, 94 mV below vdd, which held
+the model's overload top 70 to 78 mV low. In the model the output current is held between the two clip lines, and stage one may
+run 0.3 V past the rails, so a clipped output follows the clip line and not rout.
+
+The small amplifiers' slew comes from the driver cell with a 1 V step at its input: 60
+V/us falling and 42 V/us rising at tt, and the model takes the mean for both. The
+amplifiers are not fitted for clipping. They take the TIA's swing with no current
+limit of their own, because only tia_out is compared in overload.
+
+At power-up vmid_tia stays near ground for milliseconds while the coil holds inn near
+ground, and the new OTA, starved, then parks its output at 0.53 V (tt), sourcing 0.41 mA
+into the ladder. The old OTA sat at the rail there. The state is reached only through
+the supply ramp: an operating point of the same block finds the output at 2 mV, so the
+bench takes it from a 50 us transient of the TIA block with the supply ramped over 10 us
+(0.45 to 0.58 V over the corners). The model's starved stage one settles within 0.1 us
+towards tia_rest, which puts the output there, and its gain falls away with its tail.
 
 .. list-table::
    :header-rows: 1
@@ -692,19 +735,130 @@ Rfb found this way agree with ten of the kit's units within 0.03% at every corne
      - No comparison: the transistor chain rang before the step
      - With iin open the TIA loop has no margin (below)
      - The overload is a primary burst through the bench coil
+   * - TIA with C_in at iin and the fitted rout of 61 ohm taken out of the gain
+     - Nothing, but gain_error_pct rose from 0.015 to 0.050% at tt, with the model's
+       virtual ground 1.41% too quiet at the tone
+     - vmid_tia follows inn by 1.46% at the tone through the pair's tail, which the
+       model's quiet reference left out. The old rout of 10 ohm, counted twice because
+       the gain was fitted with its load, had hidden about half of it
+     - c_pair from iin to vmid_tia, from the share measured in place (0.0006% at tt)
+   * - Second pole fitted from 1 MHz wherever the gain with rout taken out exceeds 3
+     - dr_f2 of 32 MHz against none below 300 MHz before
+     - Above the crossing Z is no longer rout, and the gain with rout taken out rises
+       again (6 at 188 MHz)
+     - The band stops where that gain first falls below 3
+   * - Clamps to the rails as conductances on the output, behind rout of 61 ohm
+     - Overload low level 41 mV against 3 mV on the transistors, at tt
+     - A sinking output sits rout times its current above the rail, so a clamp that acts
+       only beyond the rail never engaged
+     - The output current is held between the clip lines, stage one 0.3 V past the rails
+   * - Stage one clamped by a fixed 1 mS
+     - overload_difference_mv 46 to 52 and recovery 57.9 us against 56.8 on the
+       transistors, at tt
+     - With the new OTA's c1 of about 220 pF, stage one's limited current of 5 mA wound
+       it 2.8 V past the rail, and the output left the rail 0.15 us late each half cycle
+     - The clamp takes stage one's whole current within about 30 mV (9.7 mV and 57.5 us)
+   * - Starved TIA resting at ground, as for the old OTA
+     - make powerup: from 20 to 100 us the model's tia_out sat 0.53 V below the
+       transistors' (0.001 to 0.09 V against 0.533 V)
+     - The new OTA, starved with inn held by the coil, parks its output at 0.53 V
+     - tia_rest, fitted from the ramped block (largest difference after 20 us 4.8 mV)
+   * - tia_rest with a starved stage one settling within 0.1 us
+     - make trim-stats: 85 of 3000 model parts found no operating point
+     - The starved stage one's conductance rose to settle fast, but its current limit
+       did not, so it could move only 2.4 mV about rest and Newton lost the loop from a
+       guess near ground
+     - The current limit rises with the conductance
+   * - The same with the transconductance raised as well, so the starved gain stayed a
+       thousandth of A0
+     - make powerup: from 20 to 100 us the model's tia_out swung 0.06 to 1.36 V with the
+       coil's signal, against 0.533 V on the transistors (825 mV apart)
+     - A starved gain of 180 at a bandwidth of about 300 MHz follows inn's 13 mV at
+       100 kHz from rail to rail, while the starved transistors hardly respond
+     - The transconductance stays tail times A0 over r1, so the starved gain falls
+       away; all 3000 parts trimmed and tia_out within 3.3 mV after 20 us
+   * - The small amplifiers starved the same way, resting at ground
+     - make powerup: out 452 mV from the transistors after 20 us, against 345 mV
+     - Pulled to ground, the starved driver left ground later than with r1 alone, while
+       the transistors' driver output leaves it at about 50 us
+     - They keep r1 alone (331 mV)
+   * - Noise scale factors of vmid_tia and the phase resistors as fitted since 353da4e
+     - Nothing, but the model's noise was 2.5 to 3.2% low; a refit after changing the
+       file's defaults moved vmid_tia_noise from 1.01 to 1.63 with nothing else changed
+     - The runs that give each source its unit share used the file's defaults for both
+       factors, so each fit was a ratio to the defaults (0.86 to 1.16 at 986c96b, with
+       1.63 in the file)
+     - Both factors set to 1 in those runs (1.3 to 1.5% low, the driver's amplifier and
+       the bias cell having no source in the model)
 
 The overload check runs three cycles of 100 kHz at five times full scale through the
-bench coil into both the transistor chain and the model. Both TIAs clip within 0.07 V
-of each other, and both outputs come back to rest 54 to 57 us after the burst, because
-the blocking capacitor charged while the virtual ground was lost. This is the mechanism
-of power-up in design review finding 8, and the model follows it within 3 us at every
-corner (model bench).
+bench coil into both the transistor chain and the model. Both TIAs clip within 6 mV of
+each other, and both outputs come back to rest about 57 us after the burst, because the
+coil loop took a DC current while the virtual ground was lost. This is the mechanism of
+power-up in design review finding 8, and the model follows it within 1.4 us at every
+corner (table below).
 
-The second planted circuit fault (tests/faults/capbank_unit_half_area.patch) draws the
-bank's units at half area. On a patched copy the model bench at tt reads bank_unit_ff
-30.1 fF against 59.0 with the same gain agreement (``signoff sim signoff/resmira.toml
-model --corner tt``, outside CI), and the trim at ff_hot ends on phase code 15 at 4.2
-degrees, so sign-off catches it by the phase row.
+The figures below are the model bench with the extracted TIA (``signoff sim
+signoff/resmira.toml model --corner CORNER --samples 0 -j 1``), before this fit at
+986c96b and after it. Before, the model had no C_in, rout of 10 ohm and the swing at 3 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - gain_error_pct
+     - 0.0154
+     - 0.0006
+     - 0.0172
+     - 0.0005
+     - 0.0125
+     - 0.0000
+   * - phase_error_deg
+     - 0.0006
+     - -0.0008
+     - 0.0000
+     - -0.0011
+     - 0.0013
+     - 0.0000
+   * - noise, transistors and model (uV)
+     - 131.5, 127.8
+     - 131.5, 129.7
+     - 125.5, 122.3
+     - 125.5, 123.9
+     - 136.6, 132.3
+     - 136.6, 134.6
+   * - recovery, transistors and model (us)
+     - 56.84, 57.11
+     - 56.84, 57.52
+     - 56.66, 57.17
+     - 56.66, 58.01
+     - 56.61, 56.55
+     - 56.61, 57.34
+   * - overload_difference_mv
+     - 68.0
+     - 9.7
+     - 32.0
+     - 12.0
+     - 15.4
+     - 10.8
+   * - overload top, transistors and model (V)
+     - 1.772, 1.703
+     - 1.772, 1.775
+     - 1.596, 1.526
+     - 1.596, 1.602
+     - 1.946, 1.868
+     - 1.946, 1.947
+
+The model's noise is 1.3 to 1.5% low at every corner. At tt the transistor run puts 33.9
+uV on the driver cell against 27.9 uV from the model's three driver resistors, so its
+amplifier gives about 19 uV, and the bias cell gives 10.5 uV. No model source stands for
+either.
 
 The TIA with its input open
 ---------------------------
