@@ -72,15 +72,15 @@ SEED = 1
 TRIM_TEMP = 25.0
 SUPPLY = (1.62, 1.98)
 FILM = 0.125
-# 1 sigma mismatch. Ladder bits (LSB, independent) and the chain's gain and lag at the
-# nominal codes come from the 30-sample ladder (tt) and trim (ss_cold, -40 and 105 C) runs
-# of signoff/resmira.toml on the schematic with the extracted TIA; the bits reproduce their
-# worst step error of about 0.25 LSB over 30 parts. A bank unit is 5.28 um square, so the
-# kit's 4.7e-3 um MIM figure gives 0.087%.
+# 1 sigma mismatch. Ladder bits (LSB, independent) come from the 30-sample ladder run at
+# tt, and reproduce its worst step error of about 0.25 LSB over 30 parts. The chain's gain
+# and lag at the nominal codes come from the 30-sample trim runs (ss_cold at -40 and 105 C,
+# ff_hot at 25 C) of signoff/resmira.toml at 8aa3dcc, on the schematic with the extracted
+# TIA. A bank unit is 5.28 um square, so the kit's 4.7e-3 um MIM figure gives 0.087%.
 LADDER_SIGMA_LSB = (0.0005, 0.0028, 0.0084, 0.0054, 0.037, 0.104)
 BANK_UNIT_SIGMA = 0.00087
-GAIN_SIGMA = 0.0053
-LAG_SIGMA_DEG = 0.028
+GAIN_SIGMA = 0.0020
+LAG_SIGMA_DEG = 0.012
 
 RESISTORS = ("ph_rin", "ph_rfb", "dr_rin", "dr_rfb", "r_aa", "r_mid", "r_ref")
 CONDUCTANCES = ("g_base", "g_bit0", "g_bit1", "g_bit2", "g_bit3", "g_bit4", "g_bit5")
