@@ -11,7 +11,7 @@ pole feeds the ADC's 2 pF sample capacitor. Full scale is 0.4 A peak in the prim
 which is 0.4 mA in the coil's secondary and 0.5 V peak at the output.
 
 Resmira runs from one supply of 1.62 to 1.98 V over -40 to 105 C and draws about
-2.0 mA. Both trims are static pins, set once at production test by the procedure in
+2.3 mA. Both trims are static pins, set once at production test by the procedure in
 trim/.
 
 Block diagram
@@ -22,7 +22,7 @@ Block diagram
     i_p --> coil 1:1000          47 uF          tia                phase               driver         R_aa
     (bench) 50 uH, 1 ohm, 100 pF --||-- iin --> [ OTA + ladder ] -+-> [ HP in, RC fb ] -+-> [ x(-1) ] -+-/\/\--+--> out
                                                  g5..g0            |   p3..p0 (bank)   |              |        |
-                                                 Cf                tia_out             ph_out         drv    C_aa + ADC 2 pF
+                                    C_in 139 pF  Cf 32 pF          tia_out             ph_out         drv    C_aa + ADC 2 pF
     bias --> 10 uA to each amplifier     vmid --> phase, driver     vmid_tia (30 Mohm, 200 pF) --> TIA only
 
 The transimpedance is H = V(out) / (I_p / 1000), measured with the bench coil between
@@ -31,7 +31,8 @@ include the coil's own low corner and the current that the coil loses into the T
 input impedance, and the production trim calibrates both.
 
 The bias cell is a beta multiplier with a start-up branch and gives 10 uA to each
-amplifier. The mid-rail cell divides the supply with res_high_po and filters it with
+amplifier. The TIA holds C_in of 139 pF from iin to ground, so its loop is stable with
+the input open or with any coil up to 330 pF of self-capacitance. The mid-rail cell divides the supply with res_high_po and filters it with
 MIM capacitors. A second RC section (vmid_tia) feeds the TIA alone, because any signal
 on the TIA's reference is multiplied by its noise gain. The phase stage has a 2 kHz
 high-pass input and a feedback RC pole whose capacitance is the trim bank.
@@ -80,7 +81,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run of ``signoff run
-signoff/resmira.toml`` by ``make test`` at commit 92f4d2f, which ended SIGNOFF PASS
+signoff/resmira.toml`` by ``make test`` at commit 8aa3dcc, which ended SIGNOFF PASS
 with every binding row met. In every row the TIA is its extracted layout (Magic,
 C only, fingers merged by layout/merge.py) and the other blocks are their xschem
 schematics with estimated wire loads. The sign-off tool's own table calls such a mixed
@@ -109,45 +110,45 @@ temperature.
    * - gain
      - Transimpedance at 100 kHz after trim, 25 C, 1.62 V and 1.98 V (trim)
      - 1243.75 to 1256.25
-     - 1249.1
-     - 1249.1 and 1251.7
-     - 1252.2
+     - 1248.3
+     - 1250.8 and 1251.8
+     - 1251.8
      - ohm
      - extracted TIA
      - met
    * - phase
      - Lag behind inversion at 100 kHz after trim (trim)
      - 5.41 to 6.01
-     - 5.703
-     - 5.737
-     - 5.737
+     - 5.680
+     - 5.765
+     - 5.849
      - deg
      - extracted TIA
      - met
    * - flatness
      - Largest gain deviation from 20 kHz to 200 kHz against 100 kHz, after trim (trim)
      - at most 0.5
-     - 0.141
-     - 0.165
-     - 0.196
+     - 0.120
+     - 0.133
+     - 0.162
      - dB
      - extracted TIA
      - met
    * - noise
      - Output noise from .noise, integrated from 20 kHz to 1 MHz (noise)
      - at most 180
-     - 127.8
-     - 134.9
-     - 141.1
+     - 127.3
+     - 132.8
+     - 137.0
      - uV rms
      - extracted TIA
      - met
    * - thd
      - 0.5 V peak at the output, 100 kHz, 1.62 V (thd)
      - at most -54
-     - -66.6
-     - -66.3
-     - -65.8
+     - -79.5
+     - -79.5
+     - -72.6
      - dBc
      - extracted TIA
      - met
@@ -164,9 +165,9 @@ temperature.
    * - supply
      - Supply current with a full-scale 100 kHz input, tt only (supply)
      - at most 3.6
-     -
-     - 2.02
-     -
+     - 
+     - 2.28
+     - 
      - mA
      - extracted TIA
      - met
@@ -174,36 +175,36 @@ temperature.
      - Model against transistors, gain at 100 kHz through the bench coil, nominal
        codes (model)
      - -0.5 to 0.5
-     - +0.040
-     - +0.049
-     - +0.066
+     - 0.0000
+     - +0.0006
+     - +0.0012
      - \%
      - model against extracted TIA
      - met
    * - drift (stretch)
      - Gain change from a 25 C trim to -40 C and 105 C (drift)
      - -2 to 2
-     - -2.72
-     - -2.72 and +4.45
-     - +4.45
+     - -2.70
+     - -2.70 and +4.45
+     - +4.46
      - \%
      - extracted TIA
      - missed
    * - psrr (stretch)
      - Supply rejection at 100 kHz, nominal codes (psrr)
      - at least 40
-     - 19.8
-     - 20.2
-     - 20.3
+     - 46.4
+     - 48.9
+     - 49.6
      - dB
      - extracted TIA
-     - missed
+     - met
    * - offset (stretch)
      - Output offset before trim, mean and 3 sigma of 30 mismatch samples at tt (offset)
      - none
-     - -8.41
-     - -0.42
-     - +7.57
+     - -9.35
+     - -0.41
+     - +8.52
      - mV
      - extracted TIA
      - measured
@@ -211,63 +212,63 @@ temperature.
      - Transimpedance at 100 kHz and full scale, nominal codes, whole circuit in
        transient, tt only (chain)
      - 1212.5 to 1287.5
-     -
-     - 1245.1
-     -
+     - 
+     - 1252.4
+     - 
      - ohm
      - extracted TIA
      - met
    * - function
      - The same at every corner (chain)
      - 1050 to 1450
-     - 1136.1
-     - 1245.1
-     - 1337.5
+     - 1140.1
+     - 1252.4
+     - 1350.9
      - ohm
      - extracted TIA
      - met
    * - tia_stability
      - TIA phase margin with the bench coil, gain codes 0, 34 and 63 (stability)
      - at least 45
-     - 62.4
-     - 64.3 to 66.5
-     - 66.5
+     - 61.1
+     - 62.8 to 66.4
+     - 66.4
      - deg
      - extracted TIA
      - met
    * - phase_stability
      - Phase stage phase margin, phase codes 0, 7 and 15 (stability)
      - at least 45
-     - 84.2
-     - 87.4 to 97.2
-     - 97.2
+     - 75.1
+     - 77.0 to 79.5
+     - 79.7
      - deg
      - extracted TIA
      - met
    * - driver_stability
      - Driver phase margin with the anti-alias pole and 2 pF (stability)
      - at least 45
-     - 68.9
-     - 74.1
-     - 77.4
+     - 52.8
+     - 54.6
+     - 56.8
      - deg
      - extracted TIA
      - met
    * - startup
      - Bias settling within 1% after a 10 us supply ramp from 0 V (startup)
      - at most 50
-     - 8.58
-     - 9.04
-     - 10.4
+     - 8.0
+     - 9.28
+     - 10.96
      - us
      - extracted TIA
      - met
    * - ladder_dnl
      - Largest gain-step error of the trim ladder, 30 mismatch samples at tt (ladder)
      - at most 0.5
-     - 0.018
-     - 0.085
-     - 0.246
+     - 0.027
+     - 0.100
+     - 0.287
      - LSB
      - extracted TIA
      - met
@@ -275,11 +276,31 @@ temperature.
      - Spare codes each way after trim at 25 C, 1.62 V and 1.98 V, every corner, the
        project's own row (trim)
      - at least 1
-     - 2
+     - 1
      - 6
      - 6
      - codes
      - extracted TIA
+     - met
+   * - trim_spare_fast
+     - Spare codes each way after trim, ff_hot at 25 C and 1.62 V, 30 mismatch
+       samples, the project's own row (trim)
+     - at least 1
+     - 1
+     - not run at tt
+     - 2
+     - codes
+     - extracted TIA
+     - met
+   * - source_stability
+     - TIA loop margin with the input open and coils of 0, 22, 100 and 330 pF,
+       gain codes 0, 34 and 63, the project's own row (source)
+     - at least 45
+     - 50.5
+     - 57.5
+     - 61.8
+     - deg
+     - extracted TIA alone
      - met
 
 The corners are those of the specification. Each row holds at every corner that it
@@ -309,6 +330,102 @@ names, over the conditions and samples in its Conditions column.
      - 105
      - low
 
+Source range
+~~~~~~~~~~~~
+
+The TIA's loop depends on what drives iin. Above the coil's self-resonance the source
+is a capacitance, and the feedback factor is Cf over Cf, C_in and that capacitance.
+C_in keeps it near the bench coil's with the input open, and Cf keeps a 330 pF coil's
+crossing above the Cf zero. The table gives the phase margin of the TIA alone (Tian
+probe at its out and fb join, extracted TIA, worst of gain codes 0, 34 and 63) with the
+bench coil's self-capacitance changed. The rows to 330 pF are the source bench of the
+make test run at 8aa3dcc (row source_stability); 470 pF and 1 nF are from ``make
+sources`` at e5ad854 (runs/sources_e5ad854.md) and are not held to a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source at iin
+     - tt (deg)
+     - ss_cold (deg)
+     - ff_hot (deg)
+   * - Input open
+     - 60.5
+     - 65.0
+     - 52.5
+   * - Coil, 0 pF
+     - 60.4
+     - 64.9
+     - 52.4
+   * - Coil, 22 pF
+     - 62.2
+     - 65.8
+     - 55.1
+   * - Coil, 100 pF (bench coil)
+     - 63.1
+     - 66.0
+     - 57.1
+   * - Coil, 330 pF
+     - 57.5
+     - 61.8
+     - 50.5
+   * - Coil, 470 pF
+     - 53.8
+     - 58.8
+     - 46.6
+   * - Coil, 1 nF
+     - 43.7
+     - 49.4
+     - 36.7
+
+So the TIA keeps 45 degrees with its input open and with coils of up to about 470 pF at
+every corner. With the input open and the supply on, a 1 pC kick at iin settles within
+1 mV in 141 ns at tt (``make sources``), so a pulled connector leaves no oscillation.
+
+Supply rejection by block
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The psrr row ripples vdd at 100 kHz and reads the output. The diagnosis bench
+psrr_split feeds every block from its own supply and ripples one at a time, at the
+nominal codes (``signoff sim signoff/resmira.toml psrr_split`` at e5ad854; the last line is
+the psrr row of the make test run at 8aa3dcc). A block's figure is the output ripple that its supply
+alone causes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - TIA
+     - 48.1
+     - 45.7
+     - 48.8
+   * - phase stage
+     - 59.2
+     - 56.9
+     - 55.4
+   * - driver
+     - 59.2
+     - 56.9
+     - 55.4
+   * - bias
+     - 66.7
+     - 64.6
+     - 68.4
+   * - vmid
+     - 84.3
+     - 81.9
+     - 88.8
+   * - whole supply (row psrr)
+     - 48.9
+     - 46.4
+     - 49.6
+
+The TIA sets the whole figure. At 100 kHz 10 mV of ripple on vdd gives about 50 uV at
+the output at ss_cold. The first cut read 20 dB; the design notes give each step.
+
 Typical performance
 -------------------
 
@@ -321,10 +438,10 @@ is drawn by layout/plot.py.
 
    Transimpedance with the bench coil at each corner's own supply and temperature, at
    the nominal codes and after trim. From the trim bench's sweeps in the make test
-   run at 92f4d2f.
+   run at 8aa3dcc.
 
-After trim the three corners lie within 0.3% of each other at 100 kHz and fall by 3 dB
-between 0.8 and 0.95 MHz. Before trim ss_cold is 7% above 1250 ohm and ff_hot 9% below,
+After trim the three corners lie within 0.4% of each other at 100 kHz and fall by 3 dB
+between 0.89 and 1.13 MHz. Before trim ss_cold is 8% above 1250 ohm and ff_hot 9% below,
 which is the spread that the gain ladder takes out.
 
 .. figure:: phase_lag.png
@@ -335,7 +452,7 @@ which is the spread that the gain ladder takes out.
 .. figure:: noise_density.png
 
    Output noise density with the bench coil at the nominal codes, from the noise bench
-   in the make test run at 92f4d2f. The integrals are those of the noise row.
+   in the make test run at 8aa3dcc. The integrals are those of the noise row.
 
 The density falls with frequency because the TIA's noise gain is about Rf over the
 coil's reactance (about 200 at 20 kHz and 40 at 100 kHz).
@@ -343,21 +460,21 @@ coil's reactance (about 200 at 20 kHz and 40 at 100 kHz).
 .. figure:: thd_amplitude.png
 
    THD over harmonics 2 to 6 against output amplitude at 100 kHz and 1.62 V, at each
-   corner's process and temperature. From ``make thd-sweep`` at 5e0486c
-   (runs/thd_sweep_5e0486c.md).
+   corner's process and temperature. From ``make thd-sweep`` at e5ad854
+   (runs/thd_sweep_e5ad854.md).
 
-THD stays below -65 dBc up to full scale and reaches -59.1 dBc at 0.6 V peak (ff_hot),
+THD stays below -72 dBc up to full scale and reaches -64.2 dBc at 0.6 V peak (ff_hot),
 20% beyond full scale.
 
 .. figure:: trim_codes.png
 
-   Trimmed gain and phase codes of every trim in the make test run at 92f4d2f, the 30 mismatch
-   samples at ss_cold (1.62 V, -40 C and 105 C) among them. The axes span the full
-   code ranges.
+   Trimmed gain and phase codes of every trim in the make test run at 8aa3dcc, the 30
+   mismatch samples at ss_cold (1.62 V, -40 C and 105 C) and at ff_hot (1.62 V, 25 C)
+   among them. The axes span the full code ranges.
 
-The gain codes run from 2 (ff_hot, 25 C) to 61 (ss_cold, 105 C) and the phase codes
-from 1 (ss_cold, 105 C) to 13 (ff_hot, 25 C), so every trimmed point keeps a spare code
-each way.
+The gain codes run from 2 (ff_hot, 25 C) to 62 (ss_cold, 105 C) and the phase codes
+from 1 (ss_cold, 25 C and 105 C) to 14 (ff_hot, 25 C), so every trimmed point keeps a
+spare code each way.
 
 Trim
 ----
@@ -374,8 +491,8 @@ The procedure runs as follows:
    toward the middle of its range.
 3. A fit of the chain near the trimmed point. The ladder is linear in conductance, so
    1/H is a straight line in the gain code. The bank is linear in capacitance, so the
-   phase-stage pole at the tone is ``x = a (9 + p)`` for phase code p, with C0 worth
-   nine bank units. For gain code g the fit is ``1/|H| = (alpha + beta g) sqrt(1 + x^2)``
+   phase-stage pole at the tone is ``x = a (7.74 + p)`` for phase code p, with C0 worth
+   7.74 bank units (eight cells of 5.19 um against the bank's 5.28 um unit). For gain code g the fit is ``1/|H| = (alpha + beta g) sqrt(1 + x^2)``
    and ``lag = lag0 + gamma (g - g_ref) + atan(x)``.
 4. Both codes solved together from the fit (the two equations are coupled, so we
    alternate between them), then rounded and held inside their ranges.
@@ -418,9 +535,9 @@ The trim record is JSON, one per part:
    * - notes
      - Saturated codes, with the solved and set values
 
-As an example, the sign-off run's trim at tt measured 1245.2 ohm and 5.732 degrees at
-the nominal codes, solved 27.25 and 5.94, and kept gain code 27 with phase code 6
-(1251.6 ohm, 5.737 degrees, six spare codes). ``make trim`` trims one simulated part at
+As an example, the sign-off run's trim at tt (8aa3dcc) measured 1252.4 ohm and 5.765
+degrees at the nominal codes, solved 28.39 and 5.88, and kept gain code 28 with phase
+code 6 (six spare codes). ``make trim`` trims one simulated part at
 the typical corner from the schematics and prints its record.
 
 Start-up and power-up
@@ -428,27 +545,27 @@ Start-up and power-up
 
 The startup row ramps the supply from 0 V in 10 us and waits until every bias current
 stays within 1% of its final value. Counted from the start of the ramp, the bias has
-settled after 8.58 us at ff_hot, 9.04 us at tt and 10.4 us at ss_cold, against at most
-50 us.
+settled after 8.0 us at ff_hot, 9.28 us at tt and 10.96 us at ss_cold, against at most
+50 us (make test at 8aa3dcc).
 
 The signal path takes far longer than the bias. vmid_tia rises with its 6 ms filter,
 and until the 47 uF blocking capacitor has charged to it through the ladder, the TIA
-sits at its upper rail and passes no signal. On the model at tt (``make powerup``,
-runs/powerup_d5b71df-dirty.md), with a full-scale 100 kHz primary current running
+sits starved near 0.53 V and passes no signal. On the model at tt (``make powerup``,
+runs/powerup_e5ad854.md), with a full-scale 100 kHz primary current running
 from the start of a 10 us supply ramp, the transimpedance is within 0.5% of its
-settled 1245.8 ohm from 48.0 ms on. Allow 50 ms after power-up before the output is
+settled 1252.3 ohm from 45.9 ms on. Allow 50 ms after power-up before the output is
 used, and more at ss_cold, where the ladder's resistance is about 7% higher.
 
 .. figure:: powerup.png
 
    Power-up on the model at tt: the transimpedance fitted over each 100 us, and the
    first 100 us of the output on the model and on the transistors (TIA extracted) with
-   the same ramp and current. Drawn by doc/plots.py from runs/powerup_d5b71df-dirty.csv.
+   the same ramp and current. Drawn by doc/plots.py from runs/powerup_e5ad854.csv.
 
 Over the first 100 us the model leaves out the bias start-up, so its output differs
-from the transistors' by up to 0.97 V during the ramp and 0.21 V after 20 us. Both
-TIAs are held off by vmid_tia, which is still below 10 mV, and the model's input floor
-(0.33 V at tt) is fitted to the transistors' own.
+from the transistors' by up to 0.74 V during the ramp and 0.24 V after 20 us. Both
+TIAs are held off by vmid_tia, which is still below 6 mV, and from 50 to 100 us both
+TIA outputs sit at 0.53 V, the starved level that the model fits.
 
 Application notes: the coil
 ---------------------------
@@ -464,15 +581,18 @@ trim range.
 
 The blocking capacitor resonates with the coil near 3.3 kHz. At 100 kHz its reactance
 is 0.034 ohm against the coil's 31.4 ohm, so it hardly moves the figures there.
-The coil's 100 pF of self-capacitance resonates with L at 2.25 MHz. Above that the TIA
-sees a capacitive source, and Cf sets its phase margin, so a coil with more
-self-capacitance must be checked with the stability bench.
+The coil's 100 pF of self-capacitance resonates with L and C_in near 1.6 MHz. Above
+that the TIA sees a capacitive source, and Cf sets its phase margin against C_in plus
+the coil's capacitance. Any coil from none at all to about 470 pF keeps 45 degrees
+(Source range, above); a coil with more self-capacitance must be checked with the
+source bench.
 
 As an example, take a coil of 100 uH and 3 ohm with the same 1000 turns. Its corner is
 4.77 kHz and its lead at 100 kHz is 2.73 degrees, 0.91 degrees more than the bench
 coil. The phase bank must add that as lag, about two of its steps. With the bench coil
-the fast corner at 25 C already trims to phase code 13, so this coil would push that
-end to code 15 with no spare code, and C0 would have to be re-centred first. A
+the fast corner at 25 C already trims to phase code 13 (14 for some mismatch samples),
+so this coil would push that end to code 15 with no spare code, and C0 would have to be
+re-centred first. A
 different turns ratio scales H by 1000 over the turns, and the gain ladder's reach of
 about 1.39 is spent on the process corners, so it can't absorb one. To check a coil,
 change benches/coil.spice and run the trim and stability benches at every corner.
@@ -483,13 +603,14 @@ Model agreement
 model/resmira.va is a Verilog-A model of the bench coil and the front end for OpenVAF
 (``make model`` compiles it for ngspice). It has the same pins as the subcircuit
 resmira and carries the ADC's 2 pF itself. Each amplifier is two RC sections with its
-A0, dominant and second poles, a slew limit, an input floor and an output clamped near
-the rails. The ladder and the bank are tables of conductance and capacitance per bit,
-and the TIA's input noise (white and flicker), vmid_tia and the phase stage's resistors
-carry noise sized from .noise. The model bench (model/fit.py) takes every parameter
-from block simulations at the corner, writes them as a model card, and then runs the
-model and the transistors side by side. The figures below are from the make test run
-at 92f4d2f, with the TIA extracted.
+A0, dominant and second poles, a slew limit, an input floor, an output resistance and
+an output held between clip lines near the rails. The TIA's input carries C_in and the
+pair's coupling onto vmid_tia. The ladder and the bank are tables of conductance and
+capacitance per bit, and the TIA's input noise (white and flicker), vmid_tia and the
+phase stage's resistors carry noise sized from .noise. The model bench (model/fit.py)
+takes every parameter from block simulations at the corner, writes them as a model
+card, and then runs the model and the transistors side by side. The figures below are
+from the make test run at 8aa3dcc, with the TIA extracted.
 
 .. list-table::
    :header-rows: 1
@@ -499,34 +620,37 @@ at 92f4d2f, with the TIA extracted.
      - ss_cold
      - ff_hot
    * - Transistors, gain at 100 kHz (ohm)
-     - 1245.2
-     - 1337.1
-     - 1136.2
+     - 1252.4
+     - 1350.6
+     - 1140.2
    * - Model, gain at 100 kHz (ohm)
-     - 1245.8
-     - 1338.0
-     - 1136.7
+     - 1252.4
+     - 1350.6
+     - 1140.2
    * - gain_error_pct (row model_agreement)
-     - +0.049
-     - +0.066
-     - +0.040
+     - +0.0006
+     - +0.0012
+     - 0.0000
    * - Lag, model less transistors (deg)
-     - +0.009
-     - +0.012
-     - +0.031
+     - -0.0009
+     - -0.0013
+     - 0.0000
    * - Output noise 20 kHz to 1 MHz, transistors and model (uV)
-     - 135.2, 131.0
-     - 127.9, 124.3
-     - 141.7, 136.8
+     - 133.3, 131.1
+     - 127.5, 125.5
+     - 137.8, 135.5
    * - Recovery after a 5x overload, transistors and model (us)
-     - 57.3, 56.8
-     - 54.1, 56.8
-     - 56.1, 55.8
+     - 56.7, 57.5
+     - 56.6, 58.0
+     - 55.8, 57.3
+
+The model's noise is 1.5% low because the driver's amplifier and the bias cell have no
+noise source in it.
 
 The overload check sends three cycles of 100 kHz at five times full scale through the
 bench coil. Both TIAs clip, the blocking capacitor charges while the virtual ground is
-lost, and the output comes back to rest over the next 55 us or so. That is the same
-mechanism that sets the power-up time, and the model follows it within 3 us.
+lost, and the output comes back to rest over the next 56 us or so. That is the same
+mechanism that sets the power-up time, and the model follows it within 1.5 us.
 
 Long records
 ------------
@@ -541,17 +665,17 @@ PWM spectrum
 The primary current is the ripple of an inductive load switched at 20 kHz with 35%
 duty (0.2 A peak about its mean) on a 1 kHz load current of 0.2 A peak, 0.4 A peak in
 all, with harmonics of 20 kHz past 1 MHz. The model at tt and the nominal codes runs
-12 ms, and the last 10 ms give the spectrum (runs/pwm_d5b71df-dirty.md). The ideal is
+12 ms, and the last 10 ms give the spectrum (runs/pwm_e5ad854.md). The ideal is
 the companion channel's response, 1250 ohm and a 1 MHz pole (5.71 degrees at 100 kHz).
 
 .. figure:: pwm_spectrum.png
 
    Output lines against the ideal, and the error of each harmonic from 20 to 200 kHz.
-   Drawn by doc/plots.py from runs/pwm_d5b71df-dirty.csv.
+   Drawn by doc/plots.py from runs/pwm_e5ad854.csv.
 
-At 100 kHz the error is -0.33% and +0.03 degrees. Over the band the gain stays within
-0.16 dB of its 100 kHz value, and the phase error runs from -13.8 degrees at 20 kHz
-(the coil's corner and the 2 kHz high-pass lead there) to +4.3 degrees at 200 kHz,
+At 100 kHz the error is +0.19% and +0.05 degrees. Over the band the gain stays within
+0.14 dB of its 100 kHz value, and the phase error runs from -12.7 degrees at 20 kHz
+(the coil's corner and the 2 kHz high-pass lead there) to +4.0 degrees at 200 kHz,
 where the phase stage's pole lags more than a 1 MHz pole would. The specification
 judges phase at 100 kHz only. The TIA stays linear throughout (0.61 to 1.17 V).
 
@@ -560,62 +684,60 @@ Trim statistics
 
 ``make trim-stats`` trims 3000 model parts at 25 C with the product's procedure
 (trim/procedure.py), each shot an AC analysis of the model at the two test tones
-(runs/trim_stats_d5b71df-dirty.md, seed 1). Each part draws its process position
+(runs/trim_stats_e5ad854.md, seed 1). Each part draws its process position
 between the ss_cold, tt and ff_hot fits, its supply between 1.62 and 1.98 V, the
 res_high_po film within 12.5% and the MIM film within -14.1 to +15.4%, all uniformly
 between their ends, so the shares describe coverage of the corners rather than a
 production yield. Mismatch is drawn at the size that the 30-sample runs show (ladder
-bits, bank units, 0.53% of gain and 0.028 degrees of lag).
+bits, bank units, 0.20% of gain and 0.012 degrees of lag).
 
 .. figure:: trim_statistics.png
 
    Trimmed codes and residuals of the 3000 parts. Drawn by doc/plots.py from
-   runs/trim_stats_d5b71df-dirty.csv.
+   runs/trim_stats_e5ad854.csv.
 
 Every part trimmed into both windows with a spare code each way. The gain codes used
-run from 1 to 55 and the phase codes from 1 to 13. After trim the gain error has a
-standard deviation of 0.157% (worst -0.469%) and the lag error 0.123 degrees (worst
-0.261 degrees). An earlier run at b3ea59b lost 233 of 3000 parts to a model that found
-no operating point; that run is kept in runs/ and the cause in doc/design_notes.rst.
+run from 3 to 54 and the phase codes from 2 to 12. After trim the gain error has a
+standard deviation of 0.157% (worst -0.462%) and the lag error 0.123 degrees (worst
+0.262 degrees). Earlier runs, kept in runs/, were made on older designs or trees with
+changes not yet committed; the model's attempts are in doc/design_notes.rst.
 
 Known limits
 ------------
 
 Gain drift is a stretch row and is missed. After a trim at 25 C the gain moves by
--2.72% at -40 C and +4.45% at 105 C at tt, against 2%, and the other corners are within
-0.06 points of these. Every resistor that sets the gain is one res_high_po film, so the
-gain follows that film's temperature coefficient. A system that needs the gain within 2% over
-temperature must correct it from a temperature reading of its own.
+-2.70% at -40 C and +4.45% at 105 C at tt, against 2%, and the other corners are within
+0.1 points of these (make test at 8aa3dcc). Every resistor that sets the gain is one
+res_high_po film, so the gain follows that film's temperature coefficient. A system that
+needs the gain within 2% over temperature must correct it from a temperature reading of
+its own.
 
-Supply rejection is a stretch row and is missed. It is 19.8 to 20.3 dB at 100 kHz
-against 40 dB, so 10 mV of ripple on vdd at 100 kHz gives about 1 mV at the output.
-The diagnosis bench psrr_split puts it on the TIA's own supply rejection, which its
-noise gain of about 40 at 100 kHz multiplies. The supply must be filtered to suit.
+At the slow end the phase bank's step is about 0.6 degrees, the whole width of the phase
+window, so a part there trims into the window but not to its middle. In the make test
+run ss_cold at 25 C lands on phase code 1 at 5.456 and 5.483 degrees (1.98 and 1.62 V),
+0.05 degrees inside the window.
 
 One crossed corner runs out of trim range. At ss with resistors and capacitors low,
-1.62 V, the 25 C trims end on gain code 0 and phase codes 14 and 15, so
-trim_spare_25c reads 0, and at -40 C the gain can't be trimmed (1211 ohm at code 0).
-The ladder's reach and the 4-bit bank's span are short of what the crossed corners need
-with a spare code each way. This was found by ``make crossed`` at 97ffb28
-(runs/crossed.md) and is listed in signoff/pending.
+1.62 V, the 25 C trims end on gain code 0, so trim_spare_25c reads 0, and at -40 C the
+gain can't be trimmed (1217.6 ohm at code 0). The ladder's reach and the 4-bit
+bank's span are short of what the crossed corners need with a spare code each way. This
+was found by ``make crossed`` at e5ad854 (runs/crossed.md) and is listed in
+signoff/pending.
 
-The TIA is not stable with iin open. With no coil and blocking capacitor at iin, its
-loop has a phase margin of -53 degrees at tt and oscillates near 170 MHz (Tian probe,
-outside CI; doc/design_notes.rst). Keep the coil connected whenever the supply is on.
-No row of the specification covers an open input.
-
-The output offset is not trimmed. Before trim it is -0.42 mV on average with a 3 sigma
-spread of 8.0 mV over 30 mismatch samples at tt.
+The output offset is not trimmed. Before trim it is -0.41 mV on average with a 3 sigma
+spread of 8.9 mV over 30 mismatch samples at tt.
 
 Layout
 ------
 
 .. figure:: tia_layout.png
 
-   The TIA cell (OTA, gain ladder and Cf), 305.5 x 254.9 um, drawn by layout/plot.py
-   from build/layout/tia.gds.
+   The TIA cell (OTA, gain ladder, Cf and C_in), 549.4 x 327.5 um, drawn by
+   layout/plot.py from build/layout/tia.gds.
 
 layout/tia.tcl draws the TIA from the kit's own PCells in Magic. The input pair is four
 16-finger blocks in an ABBABAAB pattern with dummies, the 68 ladder units stand in one
-mirrored row with two dummies at each end, and Cf is a 4 x 4 MIM array away from the
-pair. The other blocks are not drawn yet and are simulated as schematics.
+mirrored row with two dummies at each end, and Cf is a 5 x 4 MIM array away from the
+pair. C_in is a 7 x 6 array of stacked units, cap_mim_m3_2 over cap_mim_m3_1, with inn
+on the metal 4 between vss plates and vss returned to the TIA's own rail. The other
+blocks are not drawn yet and are simulated as schematics.

@@ -562,42 +562,41 @@ Crossed corners
 
 ``make crossed`` runs startup, stability, thd at 1.62 V and trim at four crossings of
 transistor, passive, supply and temperature extremes (benches/crossed.toml), with the
-extracted TIA, and writes runs/crossed.md. Every amplifier stays stable (54.8 degrees
-at worst, the TIA at ss with resistors and capacitors low), the bias starts within 10.3
-us and THD is -62.4 dBc at worst. The trim is where the crossings bite:
+extracted TIA, and writes runs/crossed.md. At e5ad854 every amplifier stays stable
+(52.6 degrees at worst, the driver at ff, 1.62 V, 105 C with resistors and capacitors
+low), the bias starts within 10.9 us and THD is -71.5 dBc at worst. The trim is where
+the crossings bite:
 
 .. list-table::
    :header-rows: 1
    :widths: 28 36 36
 
    * - Crossing
-     - Trim at 25 C (codes gain, phase)
+     - Trim at 25 C (codes gain, phase; 1.62 and 1.98 V)
      - Trim at the corner's own temperature
    * - ss, 1.62 V, -40 C, R and C low
-     - 0, 14 and 0, 15 (solved gain -0.9 and -0.6, phase 15.0); 0 spare codes, so
-       trim_spare_25c is missed
-     - gain 1211 ohm at code 0, untrimmable; phase 5.52 degrees at code 15
+     - 0, 14 both (untrimmed 1075 ohm); 0 spare codes, so trim_spare_25c is missed
+     - gain 1217.6 ohm at code 0, untrimmable; phase 5.52 degrees at code 14
    * - ff, 1.62 V, 105 C, R and C high
-     - 52, 1 and 53, 1
-     - gain 62, phase code 0 at 5.412 degrees, on the window's edge
+     - 54, 1 both
+     - gain code 63, no spare code; phase code 1
    * - ff, 1.62 V, 105 C, R and C low
-     - 2, 13
+     - 3, 13 both
      - 10, 12
    * - ss, 1.98 V, 105 C, R and C high
-     - 49, 2
-     - 59, 1
+     - 51, 1 both
+     - 61, 1
 
-ss with low resistors gives the least untrimmed gain (1071 ohm at 25 C, against 1086 at
+ss with low resistors gives the least untrimmed gain (1075 ohm at 25 C, against 1090 at
 ff with low resistors, because the slower TIA loses more coil current), and ff with high
-resistors the most. Between them
-the gain at 25 C runs from code -0.9 (ss, R low) to 61.3 (the worst locked sample at
-ss, 105 C), which uses all of the ladder's 1.39 reach and leaves no centring with a
-spare code each way; at the corners' own temperatures the crossings need 1.43. The bank
-needs about 9.6 to 24.9 of its units (r of 2.6) over the crossings, against the 13
-units that a 4-bit bank spans with a spare code each way. A base of 4.5 units
-would give the ladder a reach of 1.44 with steps of 0.48 to 0.69%, so the gain end can
-be mended; the phase end can't within a 4-bit bank and the 0.3 degree window, because
-the step at the slow end would exceed 0.6 degrees. The miss is listed in
+resistors at 105 C the most (1467 ohm). Between them the need is 1.31 at 25 C and 1.40
+at the corners' own temperatures. The locked corners and their samples already use gain
+codes 2 to 62, so the ladder can't be moved to give ss with low resistors a spare code
+at 25 C, and at -40 C its need is past the ladder's reach of 1.39. The earlier record
+(97ffb28) found the same ends with the first-cut TIA. A base of 4.5
+units would give the ladder a reach of 1.44 with steps of 0.48 to 0.69%, so the gain end
+can be mended; the phase end can't within a 4-bit bank and the 0.3 degree window,
+because the step at the slow end is already 0.6 degrees. The miss is listed in
 signoff/pending as crossed.ss_cold_rclow.
 
 Supply rejection
@@ -642,7 +641,41 @@ reactance), so 40 dB at the output needs about 72 dB from the TIA alone. Once th
 specification was built, the 40 dB was split (phase stage and driver 50 dB each, bias
 52, the TIA the rest) and each block was mended; the attempts are under each block
 above (TIA supply rejection, amplifier, bias), and the bank's switch wells moved to
-vmid. FINAL_PSRR_TABLE
+vmid. psrr_split now reads (``signoff sim signoff/resmira.toml psrr_split`` at e5ad854,
+TIA extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - TIA
+     - 48.1
+     - 45.7
+     - 48.8
+   * - phase stage
+     - 59.2
+     - 56.9
+     - 55.4
+   * - driver
+     - 59.2
+     - 56.9
+     - 55.4
+   * - bias
+     - 66.7
+     - 64.6
+     - 68.4
+   * - vmid
+     - 84.3
+     - 81.9
+     - 88.8
+   * - whole supply (row psrr, make test at 8aa3dcc)
+     - 48.9
+     - 46.4
+     - 49.6
+
 
 Model
 -----

@@ -90,10 +90,10 @@ figures come from ``make test`` at commit da9eb7e, on the schematics.
      - The model's amplifiers clip near the rails and slew (a current limit at the
        output stalled the operating point), with an input floor; checked against a
        transistor transient of an overloaded TIA
-     - model bench at every corner (make test at 92f4d2f): after three cycles at five
-       times full scale through the coil, the output is back at rest after 54.1 to
-       57.3 us on the transistors and 55.8 to 56.8 us on the model; ``make powerup``
-       (runs/powerup_d5b71df-dirty.md): within 0.5% from 48.0 ms at tt
+     - model bench at every corner (make test at 8aa3dcc): after three cycles at five
+       times full scale through the coil, the output is back at rest after 55.8 to
+       56.7 us on the transistors and 57.3 to 58.0 us on the model; ``make powerup``
+       (runs/powerup_e5ad854.md): within 0.5% from 45.9 ms at tt
    * - 9
      - The driver had no fb port
      - minor

@@ -6,13 +6,13 @@ integrates di/dt and no integrator is needed. A TIA with a trimmed res_high_po l
 sets the transimpedance to 1250 ohm, a band-pass phase stage with a trimmed MIM bank
 sets 5.71 degrees of lag at 100 kHz to match the companion voltage channel, and an
 inverting driver with an anti-alias pole feeds the ADC's 2 pF. It runs from one supply
-of 1.62 to 1.98 V over -40 to 105 C and draws 2.0 mA.
+of 1.62 to 1.98 V over -40 to 105 C and draws 2.3 mA.
 
 ```
  i_p --> coil 1:1000          47 uF          tia                phase               driver         R_aa
  (bench) 50 uH, 1 ohm, 100 pF --||-- iin --> [ OTA + ladder ] -+-> [ HP in, RC fb ] -+-> [ x(-1) ] -+-/\/\--+--> out
                                               g5..g0            |   p3..p0 (bank)   |              |        |
-                                              Cf                tia_out             ph_out         drv    C_aa + ADC 2 pF
+                                 C_in 139 pF  Cf 32 pF          tia_out             ph_out         drv    C_aa + ADC 2 pF
  bias --> 10 uA to each amplifier     vmid --> phase, driver     vmid_tia (30 Mohm, 200 pF) --> TIA only
 ```
 
@@ -23,9 +23,8 @@ and the production trim calibrates both.
 
 ## Results
 
-Every figure below comes from `make test` at commit 92f4d2f, which runs `signoff run`
-on signoff/resmira.toml and signoff/tia.toml; .ci/run on a clean clone at 614d7d7 gave
-the same figures. In
+Every figure below comes from `make test` at commit 8aa3dcc, which runs pytest and
+`signoff run` on signoff/resmira.toml and signoff/tia.toml; both end SIGNOFF PASS. In
 every whole-chain row the TIA is its extracted layout (Magic, C only) and the other
 blocks are their xschem schematics with estimated wire loads; the tool's table calls
 such a mixed run "on the schematic". Each row holds at every corner that it names (tt 1.8 V 27 C; ss_cold 1.62 V
@@ -35,41 +34,43 @@ at each point's own conditions.
 
 | Row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| gain, ohm | 1243.75 to 1256.25 | 1252.2 (least 1249.1) | ss_cold, 25 C, 1.98 V | met, extracted TIA | trim, 25 C, both supply ends |
-| phase, deg | 5.41 to 6.01 | 5.737 (least 5.703) | tt | met, extracted TIA | trim |
-| flatness, dB | at most 0.5 | 0.196 | ff_hot | met, extracted TIA | trim |
-| noise, uV rms | at most 180 | 141.1 | ff_hot | met, extracted TIA | noise |
-| thd, dBc | at most -54 | -65.8 | ff_hot, 1.62 V | met, extracted TIA | thd, 1.62 V |
+| gain, ohm | 1243.75 to 1256.25 | 1251.8 (least 1248.3) | tt, 25 C, 1.98 V | met, extracted TIA | trim, 25 C, both supply ends |
+| phase, deg | 5.41 to 6.01 | 5.849 (least 5.680) | ss_cold | met, extracted TIA | trim |
+| flatness, dB | at most 0.5 | 0.162 | ff_hot | met, extracted TIA | trim |
+| noise, uV rms | at most 180 | 137.0 | ff_hot | met, extracted TIA | noise |
+| thd, dBc | at most -54 | -72.6 | ff_hot, 1.62 V | met, extracted TIA | thd, 1.62 V |
 | trim_coverage, codes | at least 1 | 1 | ss_cold, 105 C, 1.62 V | met, extracted TIA | trim, 30 samples at -40 C and 105 C |
-| supply, mA | at most 3.6 | 2.023 | tt | met, extracted TIA | supply |
-| model_agreement, % | -0.5 to 0.5 | +0.066 (least +0.040) | ss_cold | met, model against extracted TIA | model |
-| drift, % (stretch) | -2 to 2 | +4.45 (least -2.72) | tt, 105 C | unmet, extracted TIA; listed in signoff/pending | drift, -40 C and 105 C |
-| psrr, dB (stretch) | at least 40 | 19.8 | ff_hot | unmet, extracted TIA; listed in signoff/pending | psrr |
-| offset, mV (stretch) | none | -8.4 to +7.6 | tt, mean and 3 sigma | measured, extracted TIA | offset, 30 samples |
-| function_typical, ohm | 1212.5 to 1287.5 | 1245.1 | tt | met, extracted TIA | chain |
-| function, ohm | 1050 to 1450 | 1136.1 (greatest 1337.5) | ff_hot | met, extracted TIA | chain |
-| tia_stability, deg | at least 45 | 62.4 | ss_cold | met, extracted TIA | stability, codes 0, 34, 63 |
-| phase_stability, deg | at least 45 | 84.2 | ff_hot | met, extracted TIA | stability, codes 0, 7, 15 |
-| driver_stability, deg | at least 45 | 68.9 | ff_hot | met, extracted TIA | stability |
-| startup, us | at most 50 | 10.4 | ss_cold | met, extracted TIA | startup, 10 us ramp |
-| ladder_dnl, LSB | at most 0.5 | 0.246 | tt, sample 10 | met, extracted TIA | ladder, 30 samples |
-| trim_spare_25c, codes (own row) | at least 1 | 2 | ss_cold, 25 C | met, extracted TIA | trim, 25 C, both supply ends |
-| tia: tia_stability, deg | at least 45 | 57.7 | ff_hot, code 63 | met, extracted TIA alone | tia_loop, codes 0, 34, 63 |
+| supply, mA | at most 3.6 | 2.275 | tt | met, extracted TIA | supply |
+| model_agreement, % | -0.5 to 0.5 | +0.0012 (least 0.0000) | ss_cold | met, model against extracted TIA | model |
+| drift, % (stretch) | -2 to 2 | +4.46 (least -2.70) | ff_hot, 105 C | unmet, extracted TIA; listed in signoff/pending | drift, -40 C and 105 C |
+| psrr, dB (stretch) | at least 40 | 46.4 | ss_cold | met, extracted TIA | psrr |
+| offset, mV (stretch) | none | -9.3 to +8.5 | tt, mean and 3 sigma | measured, extracted TIA | offset, 30 samples |
+| function_typical, ohm | 1212.5 to 1287.5 | 1252.4 | tt | met, extracted TIA | chain |
+| function, ohm | 1050 to 1450 | 1140.1 (greatest 1350.9) | ff_hot | met, extracted TIA | chain |
+| tia_stability, deg | at least 45 | 61.1 | ff_hot | met, extracted TIA | stability, codes 0, 34, 63 |
+| phase_stability, deg | at least 45 | 75.1 | ff_hot | met, extracted TIA | stability, codes 0, 7, 15 |
+| driver_stability, deg | at least 45 | 52.8 | ff_hot | met, extracted TIA | stability |
+| startup, us | at most 50 | 11.0 | ss_cold | met, extracted TIA | startup, 10 us ramp |
+| ladder_dnl, LSB | at most 0.5 | 0.287 | tt, sample 18 | met, extracted TIA | ladder, 30 samples |
+| trim_spare_25c, codes (own row) | at least 1 | 1 | ss_cold, 25 C | met, extracted TIA | trim, 25 C, both supply ends |
+| trim_spare_fast, codes (own row) | at least 1 | 1 | ff_hot, 25 C, 1.62 V | met, extracted TIA | trim, 30 samples |
+| source_stability, deg (own row) | at least 45 | 50.5 | ff_hot, 0 pF, code 63 | met, extracted TIA alone | source, input open and 0, 22, 100, 330 pF |
+| tia: tia_stability, deg | at least 45 | 57.1 | ff_hot, code 63 | met, extracted TIA alone | tia_loop, codes 0, 34, 63 |
 
 signoff/resmira.toml ends SIGNOFF PASS, with both planted circuit faults caught (the
 vmid_tia filter caps moved onto vmid, by the noise row; the bank's units at half area,
-by the phase row, which the model bench's bank_unit_ff also shows at 30.1 fF against
-59.0). signoff/tia.toml ends SIGNOFF PASS: DRC clean in KLayout's deck and
-in Magic's full rules, LVS matched (109 devices, 13 ports), and its planted fault
-caught. signoff/pending lists what is still open: the two stretch rows that are missed
-and one crossed corner.
+by the phase row). signoff/tia.toml ends SIGNOFF PASS: DRC clean in KLayout's deck and
+in Magic's full rules, LVS matched (115 devices, 13 ports), and its planted fault
+caught. signoff/pending lists what is still open: the drift stretch row and one crossed
+corner.
 
-The trims of that run use gain codes 2 (ff, 25 C) to 61 (ss, 105 C, worst of 30
-samples) and phase codes 1 (ss, 105 C) to 13 (ff, 25 C), so every trimmed point keeps a
-spare code each way. Crossed corners, outside CI, are in runs/crossed.md (`make crossed`);
-one of them, ss with resistors and capacitors low, runs out of both codes and is listed
-in signoff/pending. With iin open (no coil) the TIA is not stable, which no row covers;
-doc/design_notes.rst has the figures.
+The trims of that run use gain codes 2 (ff, 25 C, worst of 30 samples) to 62 (ss,
+105 C, worst of 30) and phase codes 1 (ss, 25 C and 105 C) to 14 (ff, 25 C, worst of
+30), so every trimmed point keeps a spare code each way. The TIA stays stable with its
+input open and with any coil of 0 to 330 pF of self-capacitance (row source_stability),
+and `make sources` records 470 pF and 1 nF (runs/sources_e5ad854.md). Crossed corners,
+outside CI, are in runs/crossed.md (`make crossed`); one of them, ss with resistors and
+capacitors low, runs out of gain codes and is listed in signoff/pending.
 
 Resmira has no logic (the trim bits are static pins), so there is no RTL, digital
 flow or logic fault.
@@ -82,10 +83,10 @@ flow or logic fault.
 | vmid | xschem/vmid.sch | vdd vss vmid vmid_tia |
 | tia | xschem/tia.sch (tia_ota.sch, tia_ladder.sch), drawn by layout/tia.tcl | vdd vss ib vmid_tia inn out fb g5 g4 g3 g2 g1 g0 |
 | amp | xschem/amp.sch | vdd vss ib inp inn out |
-| capbank | xschem/capbank.sch | a b vdd vss p3 p2 p1 p0 |
+| capbank | xschem/capbank.sch | a b well vss p3 p2 p1 p0 |
 | phase | spice/phase.spice | vdd vss ib vmid in out fb p3 p2 p1 p0 |
 | driver | spice/driver.spice | vdd vss ib vmid in drv fb out |
-| resmira_core | spice/resmira.spice | vdd vss iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5..g0 p3..p0 |
+| resmira_core | spice/resmira.spice | vdd vss iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5..g0 p3..p0 bias_tia ib_tia bias_ph ib_ph bias_drv ib_drv |
 | resmira | spice/resmira.spice | vdd vss iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 |
 
 The trim pins are static. g5..g0 are active high, and a high bit adds its branch's
@@ -93,18 +94,22 @@ conductance to the ladder, so a higher gain code gives less gain. p3..p0 are act
 low, and a low bit switches its units onto the phase stage's virtual ground, so the
 phase code (units switched in) is 15 less the pin value. The nominal codes at the
 typical corner are gain 28 and phase 6 (benches/codes.spice). resmira_core brings out
-each amplifier output and its feedback return, and resmira joins them, so the chain,
-the trim and the stability bench's probes all see one netlist.
+each amplifier output and its feedback return, and each bias output and the amplifier
+input that it feeds, and resmira joins them, so the chain, the trim, the stability
+bench's probes and the start-up bench's ammeters all see one netlist. The bank's well
+port takes vmid in the phase stage, so its switch wells sit at their sources' level.
 
 ## Layout
 
 ![TIA layout](doc/tia_layout.png)
 
-layout/tia.tcl draws the TIA cell (OTA, gain ladder and Cf, 305.5 x 254.9 um) from the
-kit's own PCells in Magic. The input pair is four 16-finger blocks in an ABBABAAB
+layout/tia.tcl draws the TIA cell (OTA, gain ladder, Cf and C_in, 549.4 x 327.5 um) from
+the kit's own PCells in Magic. The input pair is four 16-finger blocks in an ABBABAAB
 pattern by finger pairs, each with its own tap ring and a dummy at each end; the 68
 ladder units stand in one mirrored row with two dummies at each end and each switch over
-its branch; Cf is a 4 x 4 array of MIM units away from the pair. For simulation,
+its branch; Cf is a 5 x 4 array of MIM units away from the pair. C_in is 7 x 6 stacked
+units, each cap_mim_m3_2 over a cap_mim_m3_1, so inn is the metal 4 between vss plates on
+metal 3 and metal 5, returned to the TIA's own vss rail. For simulation,
 layout/extract.tcl extracts the flattened cell with C only, and layout/merge.py joins
 each device's parallel fingers while keeping every node's junction area, which made
 each trim shot five times faster than one device a finger for the same loop margin
@@ -114,19 +119,24 @@ within 0.02 degrees. The picture is written by layout/plot.py from build/layout/
 
 model/resmira.va is a Verilog-A model of the bench coil and the front end for OpenVAF,
 with the pins of resmira. Its amplifiers are RC sections with A0, two poles, a slew
-limit, an input floor and outputs clamped near the rails; the ladder and bank are
+limit, an input floor, an output resistance and clip lines near the rails; the ladder and bank are
 tables per bit; the TIA input, vmid_tia and the phase stage's resistors carry noise.
 The model bench (model/fit.py) fits every parameter from block simulations at the
-corner and then runs model and transistors side by side: at 100 kHz the gain agrees
-within 0.07% and the lag within 0.03 degrees at every corner, the output noise within
-4%, and the recovery from a fivefold overload within 3 us. The long records run on the
-model, outside CI, and are kept in runs/:
+corner, C_in and the amplifiers' output resistance and slew among them, and then runs
+model and transistors side by side: at 100 kHz the gain agrees within 0.002% and the lag
+within 0.002 degrees at every corner (make test at 8aa3dcc), the output noise within
+1.5%, and the recovery from a fivefold overload within 1.5 us. The long records run on
+the model, outside CI, and are kept in runs/:
 
 | Record | Target | Result |
 |---|---|---|
-| 20 kHz PWM ripple, 12 ms | `make pwm` | -0.33% and +0.03 degrees against the ideal at 100 kHz; gain within 0.16 dB over 20 to 200 kHz |
-| Power-up with a full-scale input | `make powerup` | within 0.5% of the settled transimpedance from 48.0 ms at tt |
-| Trim statistics, 3000 parts at 25 C | `make trim-stats` | all trimmed into both windows with a spare code each way; gain codes 1 to 55, phase codes 1 to 13 |
+| 20 kHz PWM ripple, 12 ms | `make pwm` | +0.19% and +0.05 degrees against the ideal at 100 kHz; gain within 0.14 dB over 20 to 200 kHz (runs/pwm_e5ad854.md) |
+| Power-up with a full-scale input | `make powerup` | within 0.5% of the settled transimpedance from 45.9 ms at tt (runs/powerup_e5ad854.md) |
+| Trim statistics, 3000 parts at 25 C | `make trim-stats` | all trimmed into both windows with a spare code each way; gain codes 3 to 54, phase codes 2 to 12 (runs/trim_stats_e5ad854.md) |
+
+Records that do not run on the model, also outside CI: `make crossed` (runs/crossed.md),
+`make sources` (runs/sources_e5ad854.md) and `make thd-sweep` (runs/thd_sweep_e5ad854.md),
+all at e5ad854, whose circuits are those of the make test run.
 
 doc/datasheet.rst has the curves, drawn by `make plots`.
 
@@ -147,6 +157,7 @@ make layout   # draws and extracts the TIA into build/layout
 make trim     # trims one simulated part at the typical corner and prints its record
 make test     # pytest, then signoff on every configuration in signoff/
 make crossed  # outside CI: crossed corners, recorded in runs/crossed.md
+make sources  # outside CI: coils of 470 pF and 1 nF and the open input's settling, into runs/
 make model    # compiles the Verilog-A model into build/model
 make pwm      # outside CI: long records on the model, into runs/ (also powerup, trim-stats)
 make thd-sweep  # outside CI: THD against amplitude, into runs/
@@ -158,7 +169,7 @@ with ngspice 45, xschem 3.4.7, Magic 8.3, OpenVAF and the SKY130 kit under PDK_R
 last line of SIGNOFF PASS means signed off. Both targets make their own Python environment in
 build/venv from requirements.txt (numpy, scipy, matplotlib, pytest) and their own
 $HOME/.xschem.
-`make test` took 22 minutes on 8 cores (.ci/run on a clean clone at 614d7d7).
+`make test` took 15.5 minutes on 8 cores at 8aa3dcc (CI_TIME).
 
 Design notes, with every attempt that missed a target, are in doc/design_notes.rst;
 the design review's findings and the runs that cover them are in doc/design_review.rst.
