@@ -496,14 +496,21 @@ Wider units move the lag at the ends, although not by their capacitance. The kit
 CD term moves a 0.35 um unit's width enough to offset part of the film's corner, and a
 1.41 um unit's hardly at all, so one unit moves -14.2% rather than -11.8% at ff, 25 C
 and +18.2% rather than +15.1% at ss, 105 C. Rin x Cin and Rfb x C now follow the film
-fully, and with the first-cut TIA the bank units needed run from 9.75 to 22.65 (ratio 2.32,
-was 2.18). With the
-new TIA and amplifiers as well, C0 of nine 5.28 um units left ss_cold at 105 C on code
+fully, and with the first-cut TIA the bank units needed run from 9.75 to 22.65 (ratio
+2.32, was 2.18). With the new TIA and amplifiers as well, C0 of nine 5.28 um units left
+ss_cold at 105 C on code
 -0.37, and eight on 0.63 (5.94 degrees, 0.07 below the window's edge, because the step
 there is 0.63 degrees). C0 is now eight units of 5.19 um, 7.7 of the bank's, which solves
 0.90 at ss_cold, 105 C, 13.39 at ff_hot, 25 C and 5.88 at tt (``signoff sim
 signoff/resmira.toml trim --samples 0``). The driver's wider resistors load its virtual
 ground, and driver_stability falls from 61.0 to 52.8 degrees at ff_hot.
+
+At the slow end one phase code moves the lag by about 0.6 degrees, the whole width of
+the window, so those parts trim into the window but not to its middle. In make test at
+8aa3dcc ss_cold at 25 C solves phase code 1.42 to 1.47 and lands on code 1 at 5.456 and
+5.483 degrees, 0.05 inside the window; code 2 would be past 6.01. The first cut had the
+same step (0.60 degrees at ss, 105 C). A finer step needs a fifth bank bit, which the
+specification does not give.
 
 The ladder was left at 32.0 um. Over 30 samples the gain codes run from 2 to 4 at
 ff_hot, 25 C, 1.62 V and from 60 to 62 at ss_cold, 105 C, 1.62 V, a spare code each way
