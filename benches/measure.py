@@ -67,6 +67,21 @@ def settling_time(time, signal, tolerance, quiet_share=0.1):
     return settled
 
 
+def kick_response(time, signal, kick, tolerance):
+    """Largest excursion from the final value after a kick at time kick, the time from the
+    kick until the signal stays within tolerance (volts) of it, and the peak-to-peak swing
+    over the last fifth of the run."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    after = time >= kick
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the run ends before the kick")
+    time, signal = time[after], signal[after]
+    final = signal[-1]
+    settled = settling_time(time, signal, tolerance / abs(final))
+    tail = signal[time >= time[-1] - 0.2 * (time[-1] - kick)]
+    return float(np.max(np.abs(signal - final))), settled - kick, float(np.ptp(tail))
+
+
 def dnl(inverse_gain):
     """Step errors in LSB of a ladder measured as 1/H at each code in order."""
     values = np.asarray(inverse_gain, float)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import measure
+import tia_loop
 from trim import tester
 
 FREQUENCY = np.logspace(3, 9, 601)
@@ -79,6 +80,32 @@ def test_settling_time():
         measure.settling_time(time, np.sin(time * 1e6) + 2, 0.01)
 
 
+def kicked(time, sign=1.0, decay=50e-9, kick=0.5e-6):
+    """0.9 V, then from the kick a 30 mV step that rings at 40 MHz and decays."""
+    late = np.clip(time - kick, 0, None)
+    return 0.9 + sign * 30e-3 * np.exp(-late / decay) * np.cos(2 * np.pi * 40e6 * late) * (time >= kick)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_kick_response(sign):
+    time = np.linspace(0, 3e-6, 30001)
+    step, settle, ring = measure.kick_response(time, kicked(time, sign), 0.5e-6, 1e-3)
+    assert step == pytest.approx(30e-3, rel=1e-3)
+    # 30 mV decays to 1 mV after ln(30) time constants, at the last peak before that
+    assert 50e-9 * np.log(30) - 12.5e-9 < settle <= 50e-9 * np.log(30)
+    assert ring < 1e-9
+
+
+def test_kick_response_refuses_a_ringing_or_short_run():
+    time = np.linspace(0, 3e-6, 30001)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_response(time, kicked(time, decay=1.0), 0.5e-6, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_response(time[:100], kicked(time[:100]), 0.5e-6, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_response(time, np.full_like(time, np.nan), 0.5e-6, 1e-3)
+
+
 def test_dnl_of_a_ladder():
     ideal = 1.0 + 0.005 * np.arange(64)
     assert np.max(np.abs(measure.dnl(ideal))) == pytest.approx(0, abs=1e-9)
@@ -100,3 +127,10 @@ def test_thd():
 
 def test_lag_uses_the_tester_convention():
     assert tester.lag_deg(-1.0 + 0j) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tia_loop_takes_the_least_margin(order):
+    cases = [(("open", 0), (52.4, 35e6)), (("330", 63), (50.5, 9e6)), (("100", 34), (57.1, 17e6))][::order]
+    assert tia_loop.worst(dict(cases)) == ("330", 63)
+
