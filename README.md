@@ -169,7 +169,7 @@ with ngspice 45, xschem 3.4.7, Magic 8.3, OpenVAF and the SKY130 kit under PDK_R
 last line of SIGNOFF PASS means signed off. Both targets make their own Python environment in
 build/venv from requirements.txt (numpy, scipy, matplotlib, pytest) and their own
 $HOME/.xschem.
-`make test` took 15.5 minutes on 8 cores at 8aa3dcc (CI_TIME).
+`make test` took 15.5 minutes on 8 cores at 8aa3dcc.
 
 Design notes, with every attempt that missed a target, are in doc/design_notes.rst;
 the design review's findings and the runs that cover them are in doc/design_review.rst.
