@@ -3,7 +3,8 @@
 SHELL := bash
 .SHELLFLAGS := -e -o pipefail -c
 
-CELLS := bias vmid tia amp capbank
+CELLS := bias vmid tia phase driver amp capbank
+BLOCKS := bias vmid tia phase driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 VENV := build/venv
@@ -24,19 +25,23 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+EXTRACTED := $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).spice)
 
-# TIA core drawn by the kit's own PCells, into build/layout, then extracted for simulation
-layout: build/layout/tia.spice
+# Each block drawn by the kit's own PCells into build/layout/BLOCK, then extracted for simulation
+layout: $(EXTRACTED)
 
-build/layout/tia.mag: layout/tia.tcl
+.SECONDEXPANSION:
+build/layout/%.mag: layout/$$(notdir $$*).tcl layout/draw.tcl
 	$(MAGIC) $<
+
+build/layout/phase/phase.mag build/layout/driver/driver.mag: layout/amp.tcl
 
 # One device a finger made every trim shot five times slower, so merge.py joins the
 # parallel fingers, keeping each node's junction area
-build/layout/tia.spice: layout/extract.tcl layout/merge.py build/layout/tia.mag
-	$(MAGIC) $<
-	python3 layout/merge.py build/layout/tia_fingers.spice $@
-	@grep -q '^\.subckt tia ' $@ || { echo "no .subckt tia in $@" >&2; rm -f $@; exit 1; }
+build/layout/%.spice: layout/extract.tcl layout/merge.py build/layout/%.mag
+	CELL=$(notdir $*) $(MAGIC) $<
+	python3 layout/merge.py build/layout/$*_fingers.spice $@
+	@grep -q '^\.subckt $(notdir $*) ' $@ || { echo "no .subckt $(notdir $*) in $@" >&2; rm -f $@; exit 1; }
 
 # Verilog-A model, compiled for ngspice
 model: build/model/resmira.osdi
@@ -70,7 +75,7 @@ thd-sweep: netlists layout venv
 # Model parameters fitted by the model bench: tt at its own conditions, then every corner at 25 C
 # and both supply ends. A fit that fails still leaves its cards, so each run ends in a stamp.
 FIT := build/model/fit
-FIT_INPUTS := model/fit.py build/model/resmira.osdi $(NETLISTS) build/layout/tia.spice $(VENV)/done \
+FIT_INPUTS := model/fit.py build/model/resmira.osdi $(NETLISTS) $(EXTRACTED) $(VENV)/done \
 	$(wildcard trim/*.py) benches/fixture.spice benches/coil.spice benches/codes.spice $(wildcard spice/*.spice)
 
 fit: $(FIT)/tt/done $(FIT)/corners/done
@@ -95,7 +100,7 @@ trim-stats: model venv $(FIT)/corners/done
 	$(PYTHON) model/records.py trim-stats -j 2
 
 # datasheet figures from a sign-off run's folder and the records in runs/
-plots: venv build/layout/tia.mag
+plots: venv build/layout/tia/tia.mag
 	$(PYTHON) doc/plots.py --run $(PLOTS_RUN)
 	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE is not set: layout/plot.py needs a Python with KLayout" >&2; exit 1; }
 	$$PYTHON_EXE layout/plot.py doc/tia_layout.png

@@ -733,7 +733,7 @@ Layout
 .. figure:: tia_layout.png
 
    The TIA cell (OTA, gain ladder, Cf and C_in), 549.4 x 327.5 um, drawn by
-   layout/plot.py from build/layout/tia.gds.
+   layout/plot.py from build/layout/tia/tia.gds.
 
 layout/tia.tcl draws the TIA from the kit's own PCells in Magic. The input pair is four
 16-finger blocks in an ABBABAAB pattern with dummies, the 68 ladder units stand in one

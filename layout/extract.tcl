@@ -1,17 +1,19 @@
-# TIA cell extracted with C only, one device a finger, from the flattened layout
+# A drawn block (CELL in the environment) extracted with C only, one device a finger,
+# from its flattened layout
 crashbackups stop
 drc off
-cd build/layout
-load tia
+set cell $env(CELL)
+cd build/layout/$cell
+load $cell
 select top cell
 expand
 
 # Flat, as sign-off extracts it: each shared diffusion's area then goes to one device
 # of the whole cell, not of each PCell.
-flatten tia_flat
-load tia_flat
-cellname delete tia
-cellname rename tia_flat tia
+flatten ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
 select top cell
 
 extract do local
@@ -23,5 +25,5 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice -o tia_fingers.spice
+ext2spice -o ${cell}_fingers.spice
 quit -noprompt

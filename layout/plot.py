@@ -1,10 +1,10 @@
-# Writes doc/tia_layout.png from build/layout/tia.gds, in the kit's layer colours
+# Writes doc/tia_layout.png from build/layout/tia/tia.gds, in the kit's layer colours
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/tia.gds"
+GDS = "build/layout/tia/tia.gds"
 PNG = sys.argv[1] if len(sys.argv) > 1 else "doc/tia_layout.png"
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 

@@ -113,7 +113,7 @@ metal 3 and metal 5, returned to the TIA's own vss rail. For simulation,
 layout/extract.tcl extracts the flattened cell with C only, and layout/merge.py joins
 each device's parallel fingers while keeping every node's junction area, which made
 each trim shot five times faster than one device a finger for the same loop margin
-within 0.02 degrees. The picture is written by layout/plot.py from build/layout/tia.gds.
+within 0.02 degrees. The picture is written by layout/plot.py from build/layout/tia/tia.gds.
 
 ## Model
 
