@@ -21,6 +21,9 @@ MAIN_TONE = 100e3
 START = 20e-6
 CYCLES = 5
 STEP = 10e-9
+# Capped at 50 ns, a shot took a third to a quarter of the CPU that a 10 ns cap took, for
+# the same 100 kHz gain within 0.0001% and lag within 0.001 degree at tt, ss_cold and ff_hot.
+MAX_STEP = 50e-9
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|"
                     r"no such vector|unable to open|undefined parameter|could not find a valid modelname")
@@ -103,7 +106,7 @@ class Tester:
             self._fixture(gcode, pcode), *sources,
             "vpri pa pri 0",
             ".options reltol=1e-4",
-            f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+            f".tran {STEP:g} {stop:g} 0 {MAX_STEP:g}",
             ".control", "run", f"linearize v(out) i(vpri)", f"wrdata {name}.dat v(out) i(vpri)", ".endc",
         ])
         self._run(self._deck(name, body))
