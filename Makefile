@@ -15,7 +15,7 @@ PLOTS_RUN ?= build/signoff/resmira
 
 .PHONY: netlists layout model fit trim crossed sources thd-sweep pwm powerup trim-stats plots test pytest signoff venv clean
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/resmira.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
@@ -23,6 +23,11 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+# Every level in one netlist, each subcircuit once: the drawn core's schematic, and what
+# the xschem symbol of resmira includes
+build/xschem/resmira.spice: $(BLOCKS:%=build/xschem/%.spice) spice/resmira.spice
+	awk '/^\.subckt/ {skip = seen[$$2]++} !skip {print} /^\.ends/ {skip = 0}' $^ > $@
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXTRACTED := $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).spice)
