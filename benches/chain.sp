@@ -17,7 +17,7 @@ xdut vdd 0 iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 resmira
 cadc out 0 2p
 
 .options reltol=1e-4
-.tran 10n 72u 0 10n
+.tran 10n 72u 0 50n
 .control
 run
 linearize v(out) i(vpri)
