@@ -41,6 +41,8 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl layout/draw.tcl
 
 build/layout/phase/phase.mag build/layout/driver/driver.mag: layout/amp.tcl
 
+.PRECIOUS: build/layout/%.mag
+
 # One device a finger made every trim shot five times slower, so merge.py joins the
 # parallel fingers, keeping each node's junction area
 build/layout/%.spice: layout/extract.tcl layout/merge.py build/layout/%.mag
