@@ -483,95 +483,3 @@ C {devices/lab_pin.sym} 1200 220 0 0 {name=l103 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1240 250 0 1 {name=l104 sig_type=std_logic lab=ib_drv}
 C {devices/lab_pin.sym} 1240 220 0 1 {name=l105 sig_type=std_logic lab=vdd}
 T {M5 to M7 copy M3, MC5 to MC7 copy MC3. Cascoded for supply rejection} 900 290 0 0 0.18 0.18 {}
-T {wire loads} 840 400 0 0 0.25 0.25 {}
-C {devices/capa.sym} 900 500 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 900 470 0 1 {name=l106 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 900 530 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1020 500 0 0 {name=Cw2
-m=1
-value=30f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1020 470 0 1 {name=l108 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1020 530 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1140 500 0 0 {name=Cw3
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1140 470 0 1 {name=l110 sig_type=std_logic lab=sr}
-C {devices/lab_pin.sym} 1140 530 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1260 500 0 0 {name=Cw4
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1260 470 0 1 {name=l112 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 1260 530 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1380 500 0 0 {name=Cw5
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1380 470 0 1 {name=l114 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 1380 530 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1500 500 0 0 {name=Cw6
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1500 470 0 1 {name=l116 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1500 530 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1620 500 0 0 {name=Cw7
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1620 470 0 1 {name=l118 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1620 530 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 640 0 0 {name=Cw8
-m=1
-value=30f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 900 610 0 1 {name=l120 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 900 670 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1020 640 0 0 {name=Cw9
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1020 610 0 1 {name=l122 sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 1020 670 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1140 640 0 0 {name=Cw10
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1140 610 0 1 {name=l124 sig_type=std_logic lab=d4}
-C {devices/lab_pin.sym} 1140 670 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1260 640 0 0 {name=Cw11
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1260 610 0 1 {name=l126 sig_type=std_logic lab=d5}
-C {devices/lab_pin.sym} 1260 670 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1380 640 0 0 {name=Cw12
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1380 610 0 1 {name=l128 sig_type=std_logic lab=d6}
-C {devices/lab_pin.sym} 1380 670 0 1 {name=l129 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1500 640 0 0 {name=Cw13
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1500 610 0 1 {name=l130 sig_type=std_logic lab=d7}
-C {devices/lab_pin.sym} 1500 670 0 1 {name=l131 sig_type=std_logic lab=vss}
