@@ -19,7 +19,7 @@ proc vertical {net x y0 y1} {
 }
 
 # Nfet row: the M2 bank in two halves about M1, dummies at the ends, then the cascodes
-# MC1 and MC2 in ABBA order and the start-up pull-down and kick devices.
+# MC2 and MC1 in ABBA order and the start-up pull-down and kick devices.
 # name model w l nf, source gate drain, drop stripes, gate side
 set nrow {
     {XDN1 nfet_01v8 20 4 1 vss vss vss 0 1 left}
@@ -27,10 +27,10 @@ set nrow {
     {XM1 nfet_01v8 20 4 1 vss ng d1 0 1 right}
     {XM2R nfet_01v8 20 4 4 sr ng d2 4 3 right}
     {XDN2 nfet_01v8 20 4 1 vss vss vss 0 1 right}
-    {XMC1A nfet_01v8_lvt 10 2 1 d1 nc ng 0 1 left}
     {XMC2A nfet_01v8_lvt 10 2 1 d2 nc pc 0 1 left}
-    {XMC2B nfet_01v8_lvt 10 2 1 d2 nc pc 0 1 right}
+    {XMC1A nfet_01v8_lvt 10 2 1 d1 nc ng 0 1 left}
     {XMC1B nfet_01v8_lvt 10 2 1 d1 nc ng 0 1 right}
+    {XMC2B nfet_01v8_lvt 10 2 1 d2 nc pc 0 1 right}
     {XMS2 nfet_01v8 5 4 1 vss ng st 0 1 left}
     {XMS1 nfet_01v8 0.42 1 1 nc st pg 0 1 left}
 }
@@ -106,10 +106,12 @@ foreach item $prow {
     set prow_height [expr {max($prow_height, [lindex [size $name] 1])}]
 }
 
-# Channel tracks: the nfet side's below the pfet side's, each pad track four apart
-set ntracks {sr d1 d2 ng st nc pc pg}
-set ptracks {ib_tia pg pc nc ib_ph st d3 d4 ib_drv d5 d6 d7}
-set links {pg pc nc st}
+# Channel tracks: the nfet side's below the pfet side's, each pad track four apart.
+# pc runs once, along the pfet row with a spare track below it: its coupling to vss
+# and to the other bias lines costs supply rejection, so the nfet side drops straight to it.
+set ntracks {sr d1 d2 ng st nc pg}
+set ptracks {ib_tia pg nc st ib_ph d3 d4 d5 ib_drv d6 d7 - pc}
+set links {pg nc st}
 set nrow_top 0.0
 foreach item $nrow {set nrow_top [expr {max($nrow_top, [lindex [bounds [lindex $item 0]] 3])}]}
 set y [expr {$nrow_top + 1.2}]
@@ -172,6 +174,7 @@ foreach item $drops {
     } elseif {$net eq "vdd"} {
         vertical vdd $x $y $vdd_y
     } else {
+        if {$net eq "pc"} {set row p}
         set ty $track($row,$net)
         vertical $net $x $y $ty
         stack $x $ty 2 3

@@ -218,8 +218,8 @@ square m2 $half $vmid_y 0.6
 # Ports, in the schematic's order
 port_tag vdd m3 [expr {$width / 2.0}] [expr {$vdd_y0 + $rail_width / 2.0}] 1
 port_tag vss m3 [expr {$width / 2.0}] [expr {$rail_width / 2.0}] 2
-port_tag vmid m3 $half $vmid_y 3
-port_tag vmid_tia m3 $half $tia_y 4
+port_tag vmid m3 0.5 $vmid_y 3
+port_tag vmid_tia m3 0.5 $tia_y 4
 
 finish vmid
 quit -noprompt
