@@ -36,6 +36,11 @@ Bias
      - As above, not quite recovered
      - R1 at 37.85 um (10.09 uA at tt, 14.51 at ff_hot), below the old noise at
        every corner
+   * - Layout: pfet row with 1 um between the PCells
+     - DRC clean: Magic's full rules found nwell.2a (well spacing under 1.27 um) in
+       15 places
+     - Each PCell draws its own n-well, and 1 um leaves two of them too close
+     - The pfet row abutted, so its wells merge; the nfet row keeps 1 um between rings
 
 The bias used to put 0.61 uA of ripple per volt of vdd into each output at 100 kHz,
 almost all of it at DC: pg missed vdd because the M2 bank's and M4's currents followed
@@ -47,6 +52,30 @@ branch) cut it to 0.026 uA/V at DC. psrr_split's bias line went from 48.3 to 49.
 61.5 to 63.6 dB with the first-cut TIA (``signoff sim signoff/resmira.toml psrr_split``,
 bias branch at 4900424). What remains is capacitive, on pg and pc, so the drawn
 bias should keep those lines short.
+
+Bias layout
+^^^^^^^^^^^
+
+layout/bias.tcl draws the bias in two rows with a channel of tracks between them, as
+the TIA's OTA is drawn. The pfet row starts with M3 to M7 as one 20-finger device
+whose drain stripes run d3 d4 d5 d6 d7 d7 d6 d5 d4 d3, so every mirror's four fingers
+share one centroid, with a one-finger dummy at each end. MC3 to MC7 follow as ten
+single fingers in the same mirrored order between two dummies, then MS3. The nfet row
+holds the M2 bank as two 4-finger devices on either side of M1 with a dummy at each
+end, then MC2 and MC1 in ABBA order, MS2 and MS1. R2 and R1 lie on their sides beside
+the nfet row, with R3 over them. The cell is 264.6 x 65.1 um.
+
+pg and pc are the lines to watch. pc has one track, along the pfet row, and the nfet
+side's pc contacts drop straight to it. The extraction (Magic, C only) gives pg 117 fF
+to vdd and 27 fF to vss, and pc 15 fF to vdd and 19 fF to vss. A pmos gate line
+ought to follow vdd, so only the share to vss and to other nodes costs rejection.
+psrr_split's bias line at tt reads 63.0 dB with the extracted bias and vmid, against
+66.7 dB for the schematics with their old wire loads (``signoff sim ... psrr_split
+--corner tt``, at 4658417 and at 5ca4147). Deleting pc's extracted capacitances from
+the netlist of the first drawn bias brought it back to 67.1 dB, so the loss is on pc.
+Giving pc a spare track on each side took its coupling to nc from 28 to 9 fF, but the
+longer drops added as much to vss, and the line read 62.7 dB. The budget for the bias
+is 52 dB, and the whole chain's psrr at tt rose from 48.9 to 49.5 dB.
 
 Mid-rail reference
 ------------------
@@ -65,6 +94,49 @@ Mid-rail reference
      - The resistor and MIM corners move R x C^2 by -28% at the fast corner, and
        the plan's figure has no margin at typical
      - Open; the noise row is met, 142 uV at worst (ff_hot) against 180
+   * - Layout: C3/C4 wired as the TIA's C_in, each column's metal 5 tail 14.4 um into
+       the column, C1/C2 1.8 um above the shared bus
+     - DRC clean: Magic's full rules found met5.1 and met5.2 in 193 places
+     - At 30 um units the PCell's metal 5 link down each column sits 15.4 um in, so
+       the tail left a 1 um sliver beside it, and the bus came within 1.0 um of
+       C1/C2's own metal 5
+     - Tails at 15.4 um, and C1/C2 3.0 um above the bus
+
+vmid.sch's resistors use the width-named res_high_po_0p35 symbol, the name that Magic
+extracts. C1 and C2 used to be two arrays of m3_1 side by side. They now form one stack
+with vss on the shared metal 4, where C1 is an m3_1 from vss (metal 4) to the tap
+(metal 3) and C2 an m3_2 from vmid (metal 5) to vss. The kit models m3_1 and m3_2 with the same area and
+edge terms, so each unit keeps its capacitance in half the area. With the wire loads
+gone and C1/C2 stacked, the noise row at ff_hot read 136.9 uV on the schematic
+against 137.0 (``signoff sim signoff/resmira.toml noise --corner ff_hot``).
+
+vmid layout
+^^^^^^^^^^^
+
+layout/vmid.tcl draws the reference in 316.3 x 638.6 um, almost all of it MIM. The
+30 Mohm section is one ring of 50 units of 0.35 x 612 um, joined in series at
+alternate ends by metal 1, with RF1 in the right-hand column and RF50 in the left, so
+that vmid and vmid_tia both leave at the foot of the string. The divider is one ring of
+twelve 150 um units beside the top of the string, ordered T B T B B T B T between two
+dummies at each end, with its supply, tap and vmid contacts on top and its series links
+underneath. C3 under C4 (7 x 8 units of 30 um) sits on the vss rail and C1 under C2
+(6 x 11) above it. As in the TIA's C_in, each m3_2 array sits on single m3_1 units,
+metal 3 is one plane under each array and metal 4 the shared plate. So vmid_tia is
+metal 4 between vss planes, the tap is C1's metal 3 plane, and C1/C2's metal 4 and
+C3/C4's metal 5 (both vss) meet on one bus between the two stacks.
+
+The extraction adds 9.5 pF of wiring from vmid_tia to vss, mostly the metal 4 over the
+metal 3 plane outside the MIM, to the 204 pF drawn; vmid gets 4.7 pF and the tap
+7.4 pF. vmid_settle (vmid.toml, extracted, the phase stage's and driver's input
+devices and 3 pF on vmid, the TIA's input device on vmid_tia) puts vmid_tia within 1%
+at 31.9, 37.8 and 26.4 ms at tt, ss_cold and ff_hot, and vmid at 0.40, 0.48 and 0.32
+ms. In the chain's noise bench at ff_hot, vmid_tia's share fell from 20.7 uV
+(schematic) to 19.8 uV (extracted), and the total to 136.5 uV.
+
+The planted fault that puts C3 and C4 on vmid is now the same slip in vmid.sch and in
+layout/vmid.tcl, so that LVS still matches and the noise row sees it. On a patched copy
+of the tree, LVS of vmid.toml matched and the noise row at ff_hot read 2961 uV against
+136.5 uV unpatched.
 
 Capacitor bank
 --------------

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 begin bias
 
-# Checked as the drops are made: two nets' verticals on metal 3 must not meet.
+# Metal 3 verticals, checked as they are drawn so that two nets never meet
 set verticals {}
 proc vertical {net x y0 y1} {
     set lo [expr {min($y0, $y1)}]
@@ -106,9 +106,9 @@ foreach item $prow {
     set prow_height [expr {max($prow_height, [lindex [size $name] 1])}]
 }
 
-# Channel tracks: the nfet side's below the pfet side's, each pad track four apart.
-# pc runs once, along the pfet row with a spare track below it: its coupling to vss
-# and to the other bias lines costs supply rejection, so the nfet side drops straight to it.
+# Channel tracks, the nfet side's below the pfet side's, with the pad tracks four apart.
+# pc gets one track, along the pfet row with a spare one below it, and the nfet side
+# drops straight to it, because its coupling to the other bias lines costs rejection.
 set ntracks {sr d1 d2 ng st nc pg}
 set ptracks {ib_tia pg nc st ib_ph d3 d4 d5 ib_drv d6 d7 - pc}
 set links {pg nc st}

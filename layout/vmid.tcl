@@ -3,9 +3,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 begin vmid
 
-# Floorplan, bottom to top: the vss rail, the vmid_tia and vmid lines, then the 30 Mohm
-# array on the left, the divider beside its top end, C3/C4 over the rail and C1/C2 above
-# it; the vdd rail on top.
+# The vmid_tia and vmid lines run along the foot of the cell, above the vss rail.
 set rail_width 4.0
 set tia_y 6.5
 set vmid_y 10.5
@@ -78,13 +76,12 @@ for {set i 1} {$i < 50} {incr i} {
         [expr {[pad_edge $string [expr {(49 - $i) % 2 == 0 ? "top" : "bottom"}]] + ((49 - $i) % 2 == 0 ? -1.0 : 1.0)}]
 }
 set string_tia_x [stub $string 0 bottom $tia_y 4]
-set string_vmid_x [stub $string 49 bottom $vmid_y]
+stub $string 49 bottom $vmid_y
 
-# Divider: RT1..RT4 (T) and RB1..RB4 (B) interdigitated about the centre, two dummies
-# at each end. The supply, tap and vmid contacts face up, the series links down.
-set order {d d t b t b b t b t d d}
+# Divider: RT1..RT4 (T) and RB1..RB4 (B) as T B T B B T B T about the centre, two
+# dummies at each end. The supply, tap and vmid contacts face up, the series links down.
 device divider sky130_fd_pr__res_high_po_0p35 l 150 nx 12 viagl 100 viagr 100
-lassign [size divider] divider_width divider_height
+set divider_height [lindex [size divider] 1]
 set divider_x0 [expr {[dict get $string x1] + 1.0}]
 place divider $divider_x0 [expr {[dict get $string y1] - $divider_height}]
 set divider [array_geometry divider 150]
@@ -114,7 +111,7 @@ set ring_x [expr {$string_x0 + 0.265}]
 vwire m1 $ring_x [expr {$string_y0 + 1.0}] [expr {$rail_width / 2.0}] 0.3
 stack $ring_x [expr {$rail_width / 2.0}] 1 3
 
-# vmid line, from the top of the divider to the foot of the string
+# Columns of the vmid and tap lines, then the MIM stacks
 set vmid_x [expr {[dict get $divider x1] + 2.0}]
 set tap_x [expr {$vmid_x + 2.5}]
 set mim_x0 [expr {$tap_x + 3.5}]
@@ -165,10 +162,10 @@ hwire m4 $tia_y [expr {$pad_size / 2.0}] $string_tia_x 0.6
 hwire m4 $tia_y $string_tia_x [plate_x $fx0 [expr {$filter_columns - 1}]] 0.6
 
 # C1 under C2, 6 x 11: vss on metal 4, the tap on metal 3, vmid on metal 5
-set divider_columns 6
-set divider_rows 11
-lassign [mim_stack tapcap $divider_columns $divider_rows $mim_x0 [expr {$shared_y + 3.0}]] cx0 cy0 cx1 cy1
-for {set i 0} {$i < $divider_columns} {incr i} {
+set tap_columns 6
+set tap_rows 11
+lassign [mim_stack tapcap $tap_columns $tap_rows $mim_x0 [expr {$shared_y + 3.0}]] cx0 cy0 cx1 cy1
+for {set i 0} {$i < $tap_columns} {incr i} {
     vwire m4 [plate_x $cx0 $i] [expr {$cy0 + 1.5}] $shared_y 2.0
     vwire m5 [top_x $cx0 $i] [expr {$cy1 - 0.1}] [expr {$cy1 + 3.5}] 1.6
 }
@@ -178,7 +175,7 @@ tag tap m3 [expr {$cx0 - 1.5}] [expr {$cy0 + 2.0}]
 
 # vmid: the string's foot, the divider and C2's top plates
 set vmid_top [expr {$cy1 + 3.5}]
-hwire m5 $vmid_top $vmid_x [top_x $cx0 [expr {$divider_columns - 1}]] 1.6
+hwire m5 $vmid_top $vmid_x [top_x $cx0 [expr {$tap_columns - 1}]] 1.6
 square m3 $vmid_x $vmid_top 0.8
 square via3 $vmid_x $vmid_top 0.32
 square m4 $vmid_x $vmid_top 1.6

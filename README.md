@@ -79,8 +79,8 @@ flow or logic fault.
 
 | Block | File | Ports |
 |---|---|---|
-| bias | xschem/bias.sch | vdd vss ib_tia ib_ph ib_drv |
-| vmid | xschem/vmid.sch | vdd vss vmid vmid_tia |
+| bias | xschem/bias.sch, drawn by layout/bias.tcl | vdd vss ib_tia ib_ph ib_drv |
+| vmid | xschem/vmid.sch, drawn by layout/vmid.tcl | vdd vss vmid vmid_tia |
 | tia | xschem/tia.sch (tia_ota.sch, tia_ladder.sch), drawn by layout/tia.tcl | vdd vss ib vmid_tia inn out fb g5 g4 g3 g2 g1 g0 |
 | amp | xschem/amp.sch | vdd vss ib inp inn out |
 | capbank | xschem/capbank.sch | a b well vss p3 p2 p1 p0 |
@@ -114,6 +114,26 @@ layout/extract.tcl extracts the flattened cell with C only, and layout/merge.py 
 each device's parallel fingers while keeping every node's junction area, which made
 each trim shot five times faster than one device a finger for the same loop margin
 within 0.02 degrees. The picture is written by layout/plot.py from build/layout/tia/tia.gds.
+
+layout/bias.tcl draws the bias (264.6 x 65.1 um) in a pfet row and an nfet row with a
+channel of tracks between them. M3 to M7 form one 20-finger device with mirrored drain
+stripes, MC3 to MC7 ten single fingers in the same order, and the M2 bank two halves
+about M1, each group with a dummy at each end. R1 to R3 lie on their sides beside the
+nfet row. layout/vmid.tcl draws the reference (316.3 x 638.6 um). Its 30 Mohm section
+is one ring of 50 units joined in series, the divider's halves are interleaved in one
+ring with two dummies at each end, and C1 under C2 and C3 under C4 are stacked MIM
+arrays. Each block has its own configuration (signoff/bias.toml, signoff/vmid.toml)
+with one row on the block alone, and signoff/resmira.toml simulates both extractions in
+the chain. In both cells vdd and vss are metal 3 rails across the full width, and every
+other port is a 2.4 um metal 3 pad on the cell's edge. The bias's box starts at
+(-0.5, -3.2) and the reference's at (0, 0).
+
+| Cell | Port | Position (um, cell coordinates) |
+|---|---|---|
+| bias | ib_tia, ib_ph, ib_drv | (262.87, 29.3), (262.87, 32.5), (262.87, 35.7), right edge |
+| bias | vdd, vss | rails at y 58.69 to 61.89 and -3.2 to 0 |
+| vmid | vmid, vmid_tia | (1.2, 10.5), (1.2, 6.5), left edge |
+| vmid | vdd, vss | rails at y 634.62 to 638.62 and 0 to 4 |
 
 ## Model
 
