@@ -209,33 +209,3 @@ T {MP has 16 um of lvt width per unit in 2 um fingers, so each group adds under 
 T {with 0.81 V of gate drive at ss, 1.62 V, -40 C. The source sits at vdd/2, so only lvt turns on.} -500 405 0 0 0.18 0.18 {}
 T {Wells on well, which the phase stage ties to vmid: on vdd they coupled ripple into b (36 dB).} -500 455 0 0 0.18 0.18 {}
 T {MN has 1 um per unit to park the bottom plates on vss. L = 0.5 cuts its leakage out of b at 105 C.} -500 430 0 0 0.18 0.18 {}
-T {wire loads} -560 520 0 0 0.25 0.25 {}
-T {Bottom plate to substrate is about 1.2 fF per unit. We allow 3 fF per unit and 2 fF of route.} -560 550 0 0 0.18 0.18 {}
-C {devices/capa.sym} -500 650 0 0 {name=Cw0
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} -500 620 0 1 {name=l63 sig_type=std_logic lab=sw0}
-C {devices/lab_pin.sym} -500 680 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -340 650 0 0 {name=Cw1
-m=1
-value=8f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} -340 620 0 1 {name=l65 sig_type=std_logic lab=sw1}
-C {devices/lab_pin.sym} -340 680 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -180 650 0 0 {name=Cw2
-m=1
-value=14f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} -180 620 0 1 {name=l67 sig_type=std_logic lab=sw2}
-C {devices/lab_pin.sym} -180 680 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -20 650 0 0 {name=Cw3
-m=1
-value=26f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} -20 620 0 1 {name=l69 sig_type=std_logic lab=sw3}
-C {devices/lab_pin.sym} -20 680 0 1 {name=l70 sig_type=std_logic lab=vss}
