@@ -118,7 +118,7 @@ vdsat at ss and -40 C} -870 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 200 0 0 {name=M1
 W=60
 L=1
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,11 +135,13 @@ C {devices/lab_pin.sym} -980 230 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -980 200 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {lvt pair near weak inversion, 55 uA each,
 gm 1 mS for 9.5 nV/rtHz. The area sets the
-20 kHz flicker corner} -1020 245 0 0 0.15 0.15 {}
+20 kHz flicker corner. Eight fingers each, so
+that the drawn pair runs ABBABAAB by finger
+pairs} -1020 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -650 200 0 0 {name=M2
 W=60
 L=1
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -519,101 +521,10 @@ C {devices/lab_pin.sym} 1280 250 0 0 {name=l94 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1320 280 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 250 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {output nmos, same current} 1280 295 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=CC model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=CC model=cap_mim_m3_1 W=22.42 L=22.42 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -730 0 1 {name=l97 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1000 -670 0 1 {name=l98 sig_type=std_logic lab=out}
 T {4.1 pF into the cascode source c2, not gp, so gp stays referred to vdd
 and no ripple current flows through CC. Sized for 60 degrees on the driver
-at ff and 105 C. Bottom plate (c1) on out} 1020 -710 0 0 0.15 0.15 {}
-T {wire loads} -1700 700 0 0 0.25 0.25 {}
-C {devices/capa.sym} -1700 800 0 0 {name=Cw1
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -1700 770 0 1 {name=l102 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} -1700 830 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -1550 800 0 0 {name=Cw2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -1550 770 0 1 {name=l104 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} -1550 830 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -1400 800 0 0 {name=Cw3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -1400 770 0 1 {name=l106 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} -1400 830 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -1250 800 0 0 {name=Cw4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -1250 770 0 1 {name=l108 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -1250 830 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -1100 800 0 0 {name=Cw5
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -1100 770 0 1 {name=l110 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} -1100 830 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -950 800 0 0 {name=Cw6
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -950 770 0 1 {name=l112 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} -950 830 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -800 800 0 0 {name=Cw7
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -800 770 0 1 {name=l114 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} -800 830 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -650 800 0 0 {name=Cw8
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -650 770 0 1 {name=l116 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -650 830 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -500 800 0 0 {name=Cw9
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -500 770 0 1 {name=l118 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} -500 830 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -350 800 0 0 {name=Cw10
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -350 770 0 1 {name=l120 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} -350 830 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -200 800 0 0 {name=Cw11
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 770 0 1 {name=l122 sig_type=std_logic lab=sp1}
-C {devices/lab_pin.sym} -200 830 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -50 800 0 0 {name=Cw12
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -50 770 0 1 {name=l124 sig_type=std_logic lab=sn1}
-C {devices/lab_pin.sym} -50 830 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 100 800 0 0 {name=Cw13
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 770 0 1 {name=l126 sig_type=std_logic lab=nr}
-C {devices/lab_pin.sym} 100 830 0 1 {name=l127 sig_type=std_logic lab=vss}
+at ff and 105 C. Bottom plate on out. Four units, because the kit's
+MIM PCell stops at 30 um a side} 1020 -710 0 0 0.15 0.15 {}

@@ -1,0 +1,324 @@
+# Amplifier of xschem/amp.sch, drawn into the block that sources this file (phase, driver)
+
+# amp X Y NETS draws the amplifier with its vss rail's top edge at Y and its left edge at
+# X, in the cell being edited. NETS maps the amp's ports ib, inp, inn and out to the
+# block's nets; vdd and vss keep their names. Afterwards ::amp holds what the block wires
+# to: left, right, bottom and top edges, vss_y and vdd_y (the rails' m3 centres), and
+# for ib, inp and inn the left end of the port's m2 track (port,NET as x y). The out
+# column is an m3 wire that the block may run down past the rails (out_x, out_y).
+
+proc amp_wire {name row source gate drain {sx 0} {dx 1} {gside left} {jog 0}} {
+    set g [geometry $name]
+    set w [dict get $g w]
+    set nf [dict get $g nf]
+    set side [expr {$row eq "n" ? "top" : "bottom"}]
+    set gx [expr {$gside eq "left" ? [stripe $g 0] - 0.8 : [stripe $g $nf] + 0.8}]
+    set gy [gate_bar $g $side $gx]
+    stack $gx $gy 1 2
+    drop $gate $row $gx $gy
+
+    # Below L = 0.5 um a lone gate contact's metal 1 is under the least area (met1.6),
+    # so the fingers' far ends are joined too.
+    if {[dict get $g l] < 0.5} {
+        gate_bar $g [expr {$side eq "top" ? "bottom" : "top"}] [stripe $g 0]
+    }
+    set cy [dict get $g cy]
+    set offset [expr {$w < 1.2 ? 0.0 : $w / 4.0}]
+    set ys [expr {$row eq "n" ? $cy - $offset : $cy + $offset}]
+    set yd [expr {$row eq "n" ? $cy + $offset : $cy - $offset}]
+    strap $g [every 0 $nf] $ys
+    strap $g [every 1 $nf] $yd
+    set xs [stripe $g $sx]
+    set xd [stripe $g $dx]
+
+    # At L = 0.35 neighbouring stripes are 0.64 um apart, too close for two m3 drops,
+    # so the terminal away from the gate moves out along its strap.
+    if {$jog} {
+        if {$gside eq "left"} {
+            set x [expr {[stripe $g [lindex [every 1 $nf] end]] + $jog}]
+            hwire m2 $yd $xd $x
+            set xd $x
+        } else {
+            set x [expr {[stripe $g 0] - $jog}]
+            hwire m2 $ys $x $xs
+            set xs $x
+        }
+    }
+    drop $source $row $xs $ys
+    drop $drain $row $xd $yd
+    return $g
+}
+
+proc amp {x0 y0 nets} {
+    global amp
+    array unset amp
+    set saved_drops $::drops
+    set ::drops {}
+    foreach port {ib inp inn out} {set net($port) [dict get $nets $port]}
+    set label [dict create ib $net(ib) inp $net(inp) inn $net(inn) out $net(out)]
+
+    # Bias resistors RS1 and RS2 at the left, one array with a dummy at each end
+    device xamp_rs sky130_fd_pr__res_high_po_1p41 l 48 nx 4 guard 1 viagl 100 viagr 100
+    place xamp_rs $x0 $y0
+    lassign [bounds xamp_rs] rx0 ry0 rx1 ry1
+    set rcx [expr {($rx0 + $rx1) / 2.0}]
+    set rcy [expr {($ry0 + $ry1) / 2.0}]
+    set body [expr {(48.0 - 0.16) / 2.0}]
+    set rs_top [expr {$rcy + $body + 1.05}]
+    set rs_bottom [expr {$rcy - $body - 1.05}]
+    foreach i {0 1 2 3} {set column($i) [expr {$rcx + ($i - 1.5) * 1.89}]}
+
+    # Dummies and the units' vss ends to the ring
+    foreach side {top bottom} {
+        set inner [expr {$side eq "top" ? $rcy + $body + 0.03 : $rcy - $body - 0.03}]
+        set outer [expr {$side eq "top" ? $rcy + $body + 2.13 : $rcy - $body - 2.13}]
+        foreach i {0 3} {
+            set edge [expr {$i == 0 ? $rx0 + 0.15 : $rx1 - 0.15}]
+            rect m1 $edge $inner $column($i) $outer
+        }
+    }
+    set outer [expr {$rcy - $body - 2.13}]
+    rect m1 [expr {$rx0 + 0.15}] [expr {$rcy - $body - 0.03}] [expr {$rx1 - 0.15}] $outer
+
+    # Rows start right of the resistors, past room for the left links
+    set left_links {pb vcas vbn d1}
+    set ota_x0 [expr {$rx1 + 3.0 + 0.9 * [llength $left_links]}]
+
+    # Input pair: fingers 2u and 2u+1 form unit u, ABBABAAB by units (A: M1 on inn and
+    # c1, B: M2 on inp and c2), with a dummy at each end
+    set units {a b b a b a a b}
+    mos xamp_dummy_left nfet_01v8_lvt 7.5 1 2 viagb 100
+    mos xamp_pair nfet_01v8_lvt 7.5 1 16 viagb 100
+    mos xamp_dummy_right nfet_01v8_lvt 7.5 1 2 viagb 100
+
+    # Nfet row: name model, finger w, l, nf, source gate drain, drop stripes, gate side, jog
+    set nrow {
+        {XMB0 nfet_01v8 8 2 1 vss ib ib 0 1 left 0}
+        {XMNR nfet_01v8 8 2 1 vss ib nr 0 1 left 0}
+        {XMNRC nfet_01v8_lvt 10 0.5 8 nr ib pb 0 1 left 0}
+        {XMT nfet_01v8 11 2 8 vss ib tail 0 1 left 0}
+        {XMCD nfet_01v8_lvt 0.42 2 1 tail vcas vcas 0 1 left 0}
+        pair
+        {XM1C nfet_01v8_lvt 10 0.5 6 c1 vcas d1 0 1 left 0}
+        {XM2C nfet_01v8_lvt 10 0.5 6 c2 vcas gp 0 1 left 0}
+        {XMNP nfet_01v8 8 2 1 vss ib vbp 0 1 left 0}
+        {XMBOT nfet_01v8 4 2 1 vss ib gn 0 1 left 0}
+        {XMDN1 nfet_01v8_lvt 7 1 1 vss sn1 sn1 0 1 left 0}
+        {XMDN2 nfet_01v8_lvt 10 0.35 1 sn1 vbn vbn 0 1 left 0.9}
+        {XMFN nfet_01v8_lvt 5 0.35 1 gn vbn gp 0 1 left 0.9}
+        {XMN nfet_01v8_lvt 10 1 8 vss gn out 0 1 left 0}
+    }
+    set x $ota_x0
+    foreach item $nrow {
+        if {$item eq "pair"} {
+            foreach name {xamp_dummy_left xamp_pair xamp_dummy_right} {
+                place $name $x $y0
+                set x [lindex [bounds $name] 2]
+            }
+            continue
+        }
+        lassign $item name model w l nf source gate drain sx dx gside jog
+        mos xamp_$name $model $w $l $nf viagb 100
+        place xamp_$name $x $y0
+        amp_wire xamp_$name n $source $gate $drain $sx $dx $gside $jog
+        set x [expr {[lindex [bounds xamp_$name] 2] + ($jog ? 1.0 : 0.0)}]
+    }
+    set nrow_end $x
+
+    # Pair gates: inn at the top, inp at the bottom
+    set g [geometry xamp_pair]
+    set cy [dict get $g cy]
+    set top [pad_y $g top]
+    set bottom [pad_y $g bottom]
+    for {set f 0} {$f < 16} {incr f} {
+        set y [expr {[lindex $units [expr {$f / 2}]] eq "a" ? $top : $bottom}]
+        rect m1 [expr {[finger $g $f] - 0.16}] [expr {$y - 0.13}] [expr {[finger $g $f] + 0.16}] [expr {$y + 0.13}]
+        square via1 [finger $g $f] $y 0.26
+    }
+    hwire m2 $top [finger $g 0] [finger $g 15]
+    hwire m2 $bottom [finger $g 0] [finger $g 15]
+
+    # Pair tail, c1 and c2 straps
+    strap $g [every 0 16] [expr {$cy + 2.4}] 0.6
+    strap $g [every 0 16] [expr {$cy - 2.4}] 0.6
+    strap $g {1 7 11 13} [expr {$cy + 0.8}] 0.6
+    strap $g {3 5 9 15} [expr {$cy - 0.8}] 0.6
+    vwire m2 [stripe $g 16] [expr {$cy - 2.4}] [expr {$cy + 2.4}] 0.4
+    drop inp n [stripe $g 2] $bottom
+    drop c2 n [stripe $g 5] [expr {$cy - 0.8}]
+    drop tail n [stripe $g 8] [expr {$cy + 2.4}]
+    drop c1 n [stripe $g 11] [expr {$cy + 0.8}]
+    drop inn n [stripe $g 14] $top
+
+    # Dummies on vss
+    foreach dummy {xamp_dummy_left xamp_dummy_right} {
+        set d [geometry $dummy]
+        set y [gate_bar $d top [finger $d 0]]
+        set x [finger $d 0]
+        stack $x $y 1 2
+        vwire m2 $x $y [dict get $d cy]
+        strap $d {0 1 2} [dict get $d cy]
+        drop vss n [stripe $d 0] [dict get $d cy]
+    }
+
+    # Pfet row, as the nfet row; own_well puts the well on the source
+    set prow {
+        {XMPR pfet_01v8_lvt 8 2 2 vdd pb pb 0 1 left 0 0}
+        {XMPC pfet_01v8_lvt 8 2 1 vdd pb vcas 0 1 left 0 0}
+        {XMPN pfet_01v8_lvt 8 2 2 vdd pb vbn 0 1 left 0 0}
+        {XMTOP pfet_01v8_lvt 8 2 1 vdd pb gp 0 1 left 0 0}
+        {XM3 pfet_01v8_lvt 9 2 16 vdd d1 d1 0 1 left 0 0}
+        {XM4 pfet_01v8_lvt 9 2 16 vdd d1 gp 0 1 left 0 0}
+        {XMDP1 pfet_01v8_lvt 9 1 2 vdd sp1 sp1 0 1 left 0 0}
+        {XMDP2 pfet_01v8_lvt 10 0.35 4 sp1 vbp vbp 0 3 right 1 0}
+        {XMFP pfet_01v8_lvt 10 0.35 2 gp vbp gn 0 1 right 1 1.0}
+        {XMP pfet_01v8_lvt 10 1 20 vdd gp out 0 1 left 0 0}
+    }
+    set prow_height 0
+    foreach item $prow {
+        lassign $item name model w l nf
+        set via [expr {[lindex $item 11] ? "viagl" : "viagt"}]
+        mos xamp_$name $model $w $l $nf $via 100
+        set prow_height [expr {max($prow_height, [lindex [size xamp_$name] 1])}]
+    }
+
+    # Channel tracks, the nfet row's below the pfet row's
+    set ntracks {inp inn tail c1 c2 d1 gp vcas ib nr pb vbp gn vbn sn1 out}
+    set ptracks {pb vcas vbn gp d1 sp1 vbp gn out}
+    set right_links {gp vbp gn out}
+    set nrow_top $y0
+    foreach name [concat xamp_pair [lmap item $nrow {expr {$item eq "pair" ? "xamp_pair" : "xamp_[lindex $item 0]"}}]] {
+        set nrow_top [expr {max($nrow_top, [lindex [bounds $name] 3])}]
+    }
+    set y [expr {$nrow_top + 1.2}]
+    foreach name $ntracks {
+        set track(n,$name) $y
+        set y [expr {$y + 0.8}]
+    }
+    set y [expr {$y + 0.4}]
+    foreach name $ptracks {
+        set track(p,$name) $y
+        set y [expr {$y + 0.8}]
+    }
+    set prow_bottom [expr {$y + 0.8}]
+    set prow_top [expr {$prow_bottom + $prow_height}]
+
+    set x $ota_x0
+    set gaps {}
+    foreach item $prow {
+        lassign $item name model w l nf source gate drain sx dx gside own_well jog
+        if {$own_well} {set x [expr {$x + 1.5}]}
+        set height [lindex [size xamp_$name] 1]
+        place xamp_$name $x [expr {$prow_top - $height}]
+        set g [amp_wire xamp_$name p $source $gate $drain $sx $dx $gside $jog]
+        lassign [bounds xamp_$name] bx0 by0 bx1 by1
+        if {$own_well} {
+            set ring [expr {$bx0 + 0.265}]
+            hwire m1 [dict get $g cy] $ring [stripe $g 0] 0.3
+            lappend gaps [list [expr {$bx0 - 0.3}] [expr {$bx1 + 0.3}]]
+            set x [expr {$bx1 + 1.5}]
+        } else {
+            set x $bx1
+        }
+    }
+    set prow_end $x
+    set ota_x1 [expr {max($nrow_end, $prow_end)}]
+    foreach name $left_links {set link_x($name) [expr {$ota_x0 - 1.5 - 0.9 * [lsearch $left_links $name]}]}
+    foreach name $right_links {set link_x($name) [expr {$ota_x1 + 1.5 + 0.9 * [lsearch $right_links $name]}]}
+
+    # Rails
+    set vss_y [expr {$y0 - 1.1}]
+    set vdd_y [expr {$prow_top + 1.1}]
+
+    # Drops to tracks and rails
+    foreach item $::drops {
+        lassign $item name row x y
+        if {$name eq "vss"} {
+            vwire m3 $x $y $vss_y
+        } elseif {$name eq "vdd"} {
+            vwire m3 $x $y $vdd_y
+        } else {
+            set ty $track($row,$name)
+            vwire m3 $x $y $ty
+            stack $x $ty 2 3
+            lappend reach($row,$name) $x
+        }
+    }
+
+    # Links between a net's two tracks
+    foreach name [concat $left_links $right_links] {
+        set x $link_x($name)
+        vwire m3 $x $track(n,$name) $track(p,$name)
+        stack $x $track(n,$name) 2 3
+        stack $x $track(p,$name) 2 3
+        lappend reach(n,$name) $x
+        lappend reach(p,$name) $x
+    }
+
+    # RS1 on c1 and RS2 on c2, up the resistors to their top ends
+    foreach {name i} {c1 1 c2 2} {
+        set x $column($i)
+        stack $x $rs_top 1 3
+        vwire m3 $x $track(n,$name) $rs_top
+        stack $x $track(n,$name) 2 3
+        lappend reach(n,$name) $x
+    }
+
+    # CC, four units right of the links, columns joined over the top
+    set cc_x0 [expr {$link_x(out) + 3.0}]
+    device xamp_cc sky130_fd_pr__cap_mim_m3_1 w 22.42 l 22.42 nx 2 ny 2
+    place xamp_cc $cc_x0 $y0
+    lassign [bounds xamp_cc] cx0 cy0 cx1 cy1
+    set pitch [expr {([lindex [size xamp_cc] 0] + 1.2) / 2.0}]
+    set tops {}
+    set bottoms {}
+    foreach k {0 1} {
+        lappend tops [expr {$cx0 + 0.2 + 22.42 / 2.0 + $k * $pitch}]
+        lappend bottoms [expr {$cx0 + $pitch - 1.46 + $k * $pitch}]
+        vwire m4 [lindex $tops end] [expr {$cy1 - 0.3}] [expr {$cy1 + 1.8}] 0.52
+        rect m3 [expr {[lindex $bottoms end] - 0.25}] [expr {$cy1 - 0.9}] [expr {[lindex $bottoms end] + 0.25}] [expr {$cy1 + 0.8}]
+    }
+    set c2_x [expr {$cx0 - 1.5}]
+    hwire m3 [expr {$cy1 + 0.8}] $link_x(out) [lindex $bottoms end] 0.5
+    hwire m4 [expr {$cy1 + 1.8}] $c2_x [lindex $tops end] 0.6
+    vwire m4 $c2_x $track(n,c2) [expr {$cy1 + 1.8}] 0.6
+    stack $c2_x $track(n,c2) 2 4
+    lappend reach(n,c2) $c2_x
+
+    # out: the right link runs down the array's left edge, so its bottom plates join there
+    set out_bottom [expr {$y0 - 4.0}]
+    vwire m3 $link_x(out) $out_bottom [expr {$cy1 + 0.8}]
+    foreach y [list [expr {$cy0 + 12.0}] [expr {$cy0 + 36.0}]] {
+        rect m3 $link_x(out) [expr {$y - 2.0}] [expr {$cx0 + 0.1}] [expr {$y + 2.0}]
+    }
+
+    # Tracks, the ports' own reaching to the left edge
+    foreach port {ib inp inn} {lappend reach(n,$port) [expr {$rx0 - 1.0}]}
+    foreach key [lsort [array names reach]] {
+        lassign [split $key ,] row name
+        set xs [lsort -real $reach($key)]
+        hwire m2 $track($row,$name) [expr {[lindex $xs 0] - ($name in {ib inp inn} && $row eq "n" ? 0.0 : 1.0)}] [lindex $xs end]
+        set start [expr {[lindex $xs 0] - 0.7}]
+        if {[dict exists $label $name]} {set text [dict get $label $name]} else {set text $name}
+        if {$name ni {ib inp inn}} {tag $text m2 [expr {[lindex $xs end] - 0.2}] $track($row,$name)}
+    }
+    foreach port {ib inp inn} {set amp(port,$port) [list [expr {$rx0 - 1.0}] $track(n,$port)]}
+
+    # vss under the nfet row and the resistors, vdd over the pfet row
+    rail $rx0 [expr {$ota_x1 + 0.5}] [expr {$y0 - 1.0}] [expr {$y0 + 0.38}] [expr {$y0 - 2.2}] $y0 [expr {$y0 - 0.6}]
+    rail [expr {$ota_x0 - 0.5}] [expr {$ota_x1 + 0.5}] [expr {$prow_top - 0.38}] [expr {$prow_top + 1.0}] \
+        $prow_top [expr {$prow_top + 2.2}] [expr {$prow_top + 0.6}] $gaps
+
+    set amp(left) [expr {$rx0 - 1.0}]
+    set amp(right) [expr {max($cx1, [lindex $tops end] + 0.3)}]
+    set amp(bottom) [expr {$y0 - 2.2}]
+    set amp(top) [expr {max($prow_top + 2.2, $cy1 + 2.1)}]
+    set amp(vss_y) $vss_y
+    set amp(vdd_y) $vdd_y
+    set amp(rail_x0) $rx0
+    set amp(rail_x1) [expr {$ota_x1 + 0.5}]
+    set amp(vdd_x0) [expr {$ota_x0 - 0.5}]
+    set amp(out_x) $link_x(out)
+    set amp(out_y) $out_bottom
+    set ::drops $saved_drops
+}
