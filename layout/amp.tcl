@@ -1,11 +1,10 @@
-# Amplifier of xschem/amp.sch, drawn into the block that sources this file (phase, driver)
+# Amplifier cell amp (xschem/amp.sch), drawn for the phase stage and the driver
 
-# amp X Y NETS draws the amplifier with its vss rail's top edge at Y and its left edge at
-# X, in the cell being edited. NETS maps the amp's ports ib, inp, inn and out to the
-# block's nets; vdd and vss keep their names. Afterwards ::amp holds what the block wires
-# to: left, right, bottom and top edges, vss_y and vdd_y (the rails' m3 centres), and
-# for ib, inp and inn the left end of the port's m2 track (port,NET as x y). The out
-# column is an m3 wire that the block may run down past the rails (out_x, out_y).
+# draw_amp draws and saves the cell amp in the current folder, its ports labelled on
+# pads of metal 2 or 3 that a straight wire reaches from outside: ib, inp and inn from
+# the left, out and vss from below, vdd from above. ::amp_pin(NET) is {x y layer} of
+# each pad's centre and ::amp_size {width height}, both with the cell's lower left at
+# (0, 0). The caller then places it with getcell.
 
 proc amp_wire {name row source gate drain {sx 0} {dx 1} {gside left} {jog 0}} {
     set g [geometry $name]
@@ -49,13 +48,15 @@ proc amp_wire {name row source gate drain {sx 0} {dx 1} {gside left} {jog 0}} {
     return $g
 }
 
-proc amp {x0 y0 nets} {
-    global amp
-    array unset amp
+proc draw_amp {} {
+    global amp_pin amp_size
+    array unset amp_pin
     set saved_drops $::drops
     set ::drops {}
-    foreach port {ib inp inn out} {set net($port) [dict get $nets $port]}
-    set label [dict create ib $net(ib) inp $net(inp) inn $net(inn) out $net(out)]
+    load amp
+    snap internal
+    set x0 2.0
+    set y0 2.2
 
     # Bias resistors RS1 and RS2 at the left, one array with a dummy at each end
     device xamp_rs sky130_fd_pr__res_high_po_1p41 l 48 nx 4 guard 1 viagl 100 viagr 100
@@ -183,7 +184,8 @@ proc amp {x0 y0 nets} {
     }
 
     # Channel tracks, the nfet row's below the pfet row's
-    set ntracks {inp inn tail c1 c2 d1 gp vcas ib nr pb vbp gn vbn sn1 out}
+    # The ports' tracks are 2.4 um apart, room for their pads at the left end.
+    set ntracks {inp - - inn - - ib tail c1 c2 d1 gp vcas nr pb vbp gn vbn sn1 out}
     set ptracks {pb vcas vbn gp d1 sp1 vbp gn out}
     set right_links {gp vbp gn out}
     set nrow_top $y0
@@ -192,7 +194,7 @@ proc amp {x0 y0 nets} {
     }
     set y [expr {$nrow_top + 1.2}]
     foreach name $ntracks {
-        set track(n,$name) $y
+        if {$name ne "-"} {set track(n,$name) $y}
         set y [expr {$y + 0.8}]
     }
     set y [expr {$y + 0.4}]
@@ -286,39 +288,49 @@ proc amp {x0 y0 nets} {
     lappend reach(n,c2) $c2_x
 
     # out: the right link runs down the array's left edge, so its bottom plates join there
-    set out_bottom [expr {$y0 - 4.0}]
+    set out_bottom [expr {$y0 - 2.2 + 0.8}]
     vwire m3 $link_x(out) $out_bottom [expr {$cy1 + 0.8}]
     foreach y [list [expr {$cy0 + 12.0}] [expr {$cy0 + 36.0}]] {
         rect m3 $link_x(out) [expr {$y - 2.0}] [expr {$cx0 + 0.1}] [expr {$y + 2.0}]
     }
 
-    # Tracks, the ports' own reaching to the left edge
-    foreach port {ib inp inn} {lappend reach(n,$port) [expr {$rx0 - 1.0}]}
+    # Tracks, the ports' own out to their pads
+    set pad_x [expr {$rx0 - 1.2}]
+    foreach port {ib inp inn} {lappend reach(n,$port) $pad_x}
     foreach key [lsort [array names reach]] {
         lassign [split $key ,] row name
         set xs [lsort -real $reach($key)]
-        hwire m2 $track($row,$name) [expr {[lindex $xs 0] - ($name in {ib inp inn} && $row eq "n" ? 0.0 : 1.0)}] [lindex $xs end]
-        set start [expr {[lindex $xs 0] - 0.7}]
-        if {[dict exists $label $name]} {set text [dict get $label $name]} else {set text $name}
-        if {$name ni {ib inp inn}} {tag $text m2 [expr {[lindex $xs end] - 0.2}] $track($row,$name)}
+        set start [expr {$name in {ib inp inn} ? [lindex $xs 0] : [lindex $xs 0] - 1.0}]
+        hwire m2 $track($row,$name) $start [lindex $xs end]
+        if {$name ni {ib inp inn out}} {tag $name m2 [expr {[lindex $xs end] - 0.2}] $track($row,$name)}
     }
-    foreach port {ib inp inn} {set amp(port,$port) [list [expr {$rx0 - 1.0}] $track(n,$port)]}
 
     # vss under the nfet row and the resistors, vdd over the pfet row
     rail $rx0 [expr {$ota_x1 + 0.5}] [expr {$y0 - 1.0}] [expr {$y0 + 0.38}] [expr {$y0 - 2.2}] $y0 [expr {$y0 - 0.6}]
     rail [expr {$ota_x0 - 0.5}] [expr {$ota_x1 + 0.5}] [expr {$prow_top - 0.38}] [expr {$prow_top + 1.0}] \
         $prow_top [expr {$prow_top + 2.2}] [expr {$prow_top + 0.6}] $gaps
 
-    set amp(left) [expr {$rx0 - 1.0}]
-    set amp(right) [expr {max($cx1, [lindex $tops end] + 0.3)}]
-    set amp(bottom) [expr {$y0 - 2.2}]
-    set amp(top) [expr {max($prow_top + 2.2, $cy1 + 2.1)}]
-    set amp(vss_y) $vss_y
-    set amp(vdd_y) $vdd_y
-    set amp(rail_x0) $rx0
-    set amp(rail_x1) [expr {$ota_x1 + 0.5}]
-    set amp(vdd_x0) [expr {$ota_x0 - 0.5}]
-    set amp(out_x) $link_x(out)
-    set amp(out_y) $out_bottom
+    # Port pads
+    set pads [list vdd m3 [expr {$ota_x0 + 1.0}] [expr {$prow_top + 1.1}] \
+        vss m3 [expr {$rx0 + 1.0}] [expr {$y0 - 1.1}]]
+    foreach port {ib inp inn} {lappend pads $port m2 [expr {$pad_x + 0.6}] $track(n,$port)}
+    lappend pads out m3 $link_x(out) $out_bottom
+    set index 0
+    foreach {port layer x y} $pads {
+        square $layer $x $y 1.6
+        port_tag $port $layer $x $y [incr index]
+        set pin($port) [list $x $y $layer]
+    }
+
+    # Pins from the cell's lower left
+    select top cell
+    lassign [lmap v [box values] {expr {$v / 200.0}}] bx0 by0 bx1 by1
+    select clear
+    foreach port [array names pin] {
+        lassign $pin($port) x y layer
+        set amp_pin($port) [list [r [expr {$x - $bx0}]] [r [expr {$y - $by0}]] $layer]
+    }
+    set amp_size [list [r [expr {$bx1 - $bx0}]] [r [expr {$by1 - $by0}]]]
+    save amp
     set ::drops $saved_drops
 }
