@@ -278,17 +278,24 @@ def chain_ac(bench, gcode, pcode):
 
 
 def bank_table(bench):
-    """Capacitance from a to b of the bank cell at every phase code, b held as a virtual ground."""
+    """Capacitance from fb to vg of the phase stage at every phase code.
+
+    The stage is driven at in with fb held, so the current into fb's source is the
+    feedback network's alone: C0 and the bank with the wiring between them, and none of
+    fb's own load. C0's share is a constant that the fit takes out.
+    """
     body = "\n".join([
         codes_line(0, 0),
         "vsup vdd 0 {vdd}",
-        "va a 0 dc {vdd/2} ac 1",
-        "vb b 0 dc {vdd/2} ac 0",
-        "vwell well 0 {vdd/2}",
-        "xbank a b well 0 p3 p2 p1 p0 capbank",
+        "iib 0 ib dc 10u",
+        "vmid vmid 0 {vdd/2}",
+        "vin in 0 dc {vdd/2} ac 1",
+        "vfb fb 0 dc {vdd/2} ac 0",
+        "xstage vdd 0 ib vmid in out fb p3 p2 p1 p0 phase",
         ".control",
         "let supply = @vsup[dc]",
-        *code_loop("bank", PHASE_CODES, PHASE_PINS, True, [f"ac lin 1 {TONE:g} {TONE:g}", "let y = i(vb)"]),
+        *code_loop("bank", PHASE_CODES, PHASE_PINS, True,
+                   [f"ac lin 1 {TONE:g} {TONE:g}", "let y = i(vfb)/v(xstage.vg)"]),
         ".endc",
     ])
     admittance = echoed(bench.transistors("bank", body), "bank", PHASE_CODES)

@@ -1,5 +1,4 @@
 * Resmira top level
-.include phase.spice
 .include driver.spice
 
 * core: every amplifier output and its feedback return are separate ports, and so are

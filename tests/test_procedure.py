@@ -137,7 +137,7 @@ def test_fixed_units_match_the_phase_stage():
     bank = set(re.findall(r"cap_mim_m3_1 W=(\S+) L=(\S+) MF=1", (root / "xschem" / "capbank.sch").read_text()))
     assert len(bank) == 1
     unit = capacitance(*map(float, bank.pop()))
-    cells = re.findall(r"(?m)^xc0_\d+ vg fb sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+) ", (root / "spice" / "phase.spice").read_text())
+    cells = re.findall(r"name=C0_\d+ model=cap_mim_m3_1 W=(\S+) L=(\S+) ", (root / "xschem" / "phase.sch").read_text())
     assert cells
     c0 = sum(capacitance(float(width), float(length)) for width, length in cells)
     assert c0 / unit == pytest.approx(procedure.FIXED_UNITS, abs=0.01)

@@ -13,7 +13,7 @@ CORNERS = {
     "ss": ("ss", 1.62, -40),
     "ff": ("ff", 1.98, 105),
 }
-CELLS = ("bias", "vmid", "tia", "amp", "capbank")
+CELLS = ("bias", "vmid", "tia", "phase")
 
 
 def main(argv=None):
