@@ -564,6 +564,144 @@ under each unit, about 1.09 pF between inn and fb (4.5% of Cf) and 170 fF on eac
 c1 and c2. It is left in, so the extracted TIA carries slightly more feedback and
 compensation capacitance than drawn.
 
+Phase stage layout
+------------------
+
+layout/phase.tcl draws the phase stage from the kit's PCells (``make
+build/layout/phase/phase.spice``), and signoff/phase.toml holds it to DRC, LVS and its
+own row, phase_loop. Cin is 9 x 14 stacked pairs of 28 um units, each cap_mim_m3_2
+over a turned cap_mim_m3_1 as in the TIA's C_in, but here the shared metal 4 is cin and
+the plates on metal 3 and metal 5 are in. The TIA's output drives in, so the plates'
+capacitance to substrate never loads cin. Rin and Rfb are one row of 24
+res_high_po_1p41 units of 85.63 um: two dummies at each end and ABBA by units between
+them. Each chain alternates ends, bridged on metal 1 where its units are neighbours and
+jumping over the other chain's pair on a metal 2 track. C0 and the bank's 15 units form
+a 5 x 5 common-centroid core inside a ring of dummy units, with bit 0 at the centre and
+every group point-symmetric about it:
+
+.. code-block:: text
+
+   3 c 2 c 3
+   c 3 1 3 c
+   d 2 0 2 d
+   c 3 1 3 c
+   3 c 2 c 3
+
+Here 0 to 3 are the bank's bits, c is C0 and d a dummy. C0's top plate is on fb like the
+bank's, so a metal 4 line down each column takes every top plate, and each bottom plate
+reaches its net (vg or sw0..sw3) on a metal 2 track under its row. A dummy's bottom
+plate is tied to its top, so LVS drops it. The switches stand in one row over the vss
+rail, each bit's nfet beside its pfet, and the amp (layout/amp.tcl) sits over the
+resistors with its inputs facing the vg and vmid lines. The cell is 549.7 x 440.8 um
+(0.242 mm2), of which Cin takes 0.13 mm2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 36 36
+
+   * - Port
+     - Layer
+     - Pad centre (um)
+     - Edge
+   * - vdd
+     - metal 3
+     - rail, y 435.8 to 440.8
+     - top, whole width
+   * - vss
+     - metal 3
+     - rail, y 0 to 5
+     - bottom, whole width
+   * - in
+     - metal 3
+     - Cin's plate, x 0, y 7 to 435
+     - left
+   * - ib
+     - metal 2
+     - 548.7, 242.5
+     - right
+   * - out
+     - metal 3
+     - 548.7, 181.5
+     - right
+   * - fb
+     - metal 3
+     - 548.7, 76.7
+     - right
+   * - vmid, p0, p1, p2, p3
+     - metal 3
+     - 548.7, at y 13.5, 16.5, 19.5, 22.5, 25.5
+     - right
+
+Each pad on the right edge is 2 x 2 um. The labels vg, cin and sw0..sw3 mark the inner
+nodes for probes.
+
+With the stage extracted (C only), phase_loop reads 77.4 degrees at tt, 79.1 at
+ss_cold and 75.4 at ff_hot, the worst at bank code 0 in each (``signoff run
+signoff/phase.toml`` at aa5e0ad, SIGNOFF PASS). The extraction puts 36 fF between fb and
+vg and 33, 18 and 11 fF between fb and sw3, sw2 and sw1. Part of it is Magic counting
+the metal 4 over metal 3 beside each MIM unit, as in the TIA, and it is left in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 28
+
+   * - Attempt
+     - Missed
+     - Cause
+     - Fix
+   * - Switches wired as the TIA's rows, gate on top, the pfet rings' metal 1 on top
+     - Magic DRC: met1.2 (gate bar against the ring), met3.2 (drops on neighbouring
+       stripes), met1.6 (the pfets' lower gate contacts)
+     - At L = 0.35 um the stripes are 0.64 um apart, too close for two metal 3 drops,
+       and a lone gate contact's metal 1 is 0.07 um2; the ring's top metal sits next to
+       the gate bar
+     - The pfet rings tied from their right side, drains dropped from stripe 3, a bar
+       over the lower gate contacts, and the 1 um nfet's drain drop lifted 0.9 um
+   * - Port wires drawn to the cell's edge
+     - Ports at the bounding-box edge: the pads sat 0.3 um inside it
+     - A wire's half width runs past its end point and set the edge
+     - Wires stop inside their pads
+   * - C0 of eight 5.19 um units (7.74 bank units), extracted stage in resmira.toml
+     - trim_spare_25c at ss_cold, 105 C, 1.62 V: 0 codes (phase code 0, solved 0.22);
+       ff_hot at 25 C, 1.62 V solved 11.48, tt 4.76
+     - The drawn stage adds fixed capacitance between fb and vg that does not follow
+       the MIM corner, and the amp lost its wire loads in the same branch; every phase
+       code moved down, 0.7 at the slow end and 1.9 at the fast end
+     - C0 of eight 4.78 um units (6.60 bank units)
+
+With C0 of eight 4.78 um units the trims on the extracted stage (``signoff sim
+signoff/resmira.toml trim --samples 0``, the slow corner at 105 C and the fast corner at
+25 C, both at 1.62 V) give:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - Phase code solved
+     - Code
+     - Lag after trim (deg)
+     - Gain code
+   * - ss_cold, 105 C, 1.62 V
+     - 1.33
+     - 1
+     - 5.523
+     - 61
+   * - ff_hot, 25 C, 1.62 V
+     - 12.62
+     - 13
+     - 5.874
+     - 3
+   * - tt, 27 C, 1.8 V
+     - 5.89
+     - 6
+     - 5.765
+     - 28
+
+Both ends keep a spare code each way, with 0.4 codes more room at the slow end and 0.8
+at the fast end than the 0.9 and 13.4 of the schematic stage. The 30-sample sets were
+not rerun. The nominal phase code stays 6.
+
 Crossed corners
 ---------------
 
@@ -692,7 +830,8 @@ bench) takes its parameters from block simulations at each corner with the extra
 TIA. The ladder's conductance and Cf come from one AC run of the core with a current
 source at iin, for every gain code at 10 kHz. The phase stage is measured in place:
 Yfb/Yin from its node voltages is a straight line in the bank's capacitance, whose table
-comes from the capbank cell alone, so its slopes and intercepts give Cin, Rin, Rfb and
+comes from the phase stage itself, driven at in with fb held, so the drawn bank's wiring
+counts and fb's own load does not. Its slopes and intercepts give Cin, Rin, Rfb and
 C0. Rin and Rfb found this way agree within 0.03% with the kit's resistors as drawn,
 which the bench reads from the phase cell's netlist (the resistors between cin, vg and
 fb), so a change of unit width or length there needs no change in fit.py. The driver's

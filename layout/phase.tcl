@@ -163,7 +163,7 @@ set drops {}
 # units), c is C0 and d a dummy, rows from the bottom. Every top plate is on fb; a
 # dummy's bottom plate is tied to its top.
 set bank_unit 5.28
-set c0_unit 5.19
+set c0_unit 4.78
 set cap_pitch_x 8.4
 set cap_pitch_y 7.0
 set pattern {
@@ -173,7 +173,7 @@ set pattern {
     {c 3 1 3 c}
     {3 c 2 c 3}
 }
-set plate_track {c 0.9 0 1.8 1 2.7 2 3.6 3 4.5}
+set plate_track {c -1.6 0 -0.8 1 0.0 2 0.8 3 1.6}
 set cap_x0 [expr {$x0 + 6.0}]
 set cap_y0 [expr {$channel_top + 2.0}]
 proc unit_kind {row column} {
@@ -199,7 +199,7 @@ for {set row 0} {$row < 7} {incr row} {
             rect m4 $cx [expr {$cy - 0.5}] [expr {$ux + $side + 1.76}] [expr {$cy + 0.5}]
         } else {
             set net [expr {$kind eq "c" ? "vg" : "sw$kind"}]
-            set y [expr {$cap_y0 + $row * $cap_pitch_y + [dict get $plate_track $kind]}]
+            set y [expr {$cy + [dict get $plate_track $kind]}]
             set x [expr {$ux + $side + 0.75}]
             stack $x $y 2 3
             lappend plate_reach($net,$row) $x
@@ -227,7 +227,7 @@ foreach net {vg sw0 sw1 sw2 sw3} {
 foreach key [lsort [array names plate_reach]] {
     lassign [split $key ,] net row
     set kind [expr {$net eq "vg" ? "c" : [string index $net end]}]
-    set y [expr {$cap_y0 + $row * $cap_pitch_y + [dict get $plate_track $kind]}]
+    set y [expr {[lindex [capm_centre $row 0] 1] + [dict get $plate_track $kind]}]
     set x [dict get $gather_x $net]
     hwire m2 $y $x [lindex [lsort -real $plate_reach($key)] end] 0.3
     stack $x $y 2 3
@@ -362,7 +362,7 @@ stack $fb_line $track(fb) 2 3
 hwire m4 $fb_bus_y [lindex [capm_centre 0 6] 0] $fb_line 2.0
 stack $fb_line $fb_bus_y 3 4
 set fb_port_y [expr {$fb_bus_y + 4.0}]
-hwire m3 $fb_port_y $fb_line $right_x 0.6
+hwire m3 $fb_port_y $fb_line [expr {$right_x - 1.0}] 0.6
 
 # Channel tracks; vmid and the trim pins fan out to their ports
 set k 0
@@ -372,7 +372,7 @@ foreach net $fan_nets {
     lappend channel_reach($net) $x
     stack $x $channel($net) 2 3
     vwire m3 $x $channel($net) $pad_y($net)
-    hwire m3 $pad_y($net) $x $right_x
+    hwire m3 $pad_y($net) $x [expr {$right_x - 1.0}]
     incr k
 }
 foreach net [array names channel_reach] {
@@ -417,11 +417,11 @@ hwire m2 $y $ib_line $x
 stack $ib_line $y 2 3
 vwire m3 $ib_line $y $ib_y
 stack $ib_line $ib_y 2 3
-hwire m2 $ib_y $ib_line $right_x 0.6
+hwire m2 $ib_y $ib_line [expr {$right_x - 1.0}] 0.6
 lassign $pin(out) x y
 set out_y [expr {$amp_y - 2.0}]
 vwire m3 $x $y $out_y 0.6
-hwire m3 $out_y $x $right_x 0.6
+hwire m3 $out_y $x [expr {$right_x - 1.0}] 0.6
 lassign $pin(vss) x y
 set amp_vss_y [expr {$amp_y - 4.5}]
 vwire m3 $x $y $amp_vss_y 1.0

@@ -15,9 +15,9 @@ GAIN_CODES = 64
 PHASE_CODES = 16
 CODES_FILE = Path(__file__).absolute().parent.parent / "benches" / "codes.spice"
 
-# phase-stage feedback capacitance in bank units, then the code: C0 is eight 5.19 um
-# cells, each 0.967 of a 5.28 um bank unit (MIM at 2 fF/um2 and 0.19 fF/um)
-FIXED_UNITS = 7.74
+# phase-stage feedback capacitance in bank units, then the code: C0 is eight 4.78 um
+# cells, each 0.825 of a 5.28 um bank unit (MIM at 2 fF/um2 and 0.19 fF/um)
+FIXED_UNITS = 6.60
 
 # sensitivity shots step this far from the nominal codes, toward the middle of each range
 GAIN_STEP = 16

@@ -118,31 +118,31 @@ T {Rin and Rfb, 200 kohm each in ten res_high_po_1p41 units of 85.63 um, one ins
 T {mismatch shows. One film and one array for both, so their ratio carries no film spread or} -600 275 0 0 0.18 0.18 {}
 T {temperature coefficient. The 1.41 um unit holds the ratio's mismatch to about 0.09%; in} -600 300 0 0 0.18 0.18 {}
 T {0.35 um units it was 0.39% and set most of the untrimmed gain spread} -600 325 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -600 480 0 0 {name=C0_1 model=cap_mim_m3_1 W=5.19 L=5.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 480 0 0 {name=C0_1 model=cap_mim_m3_1 W=4.78 L=4.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -600 450 0 1 {name=l71 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} -600 510 0 1 {name=l72 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -480 480 0 0 {name=C0_2 model=cap_mim_m3_1 W=5.19 L=5.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 480 0 0 {name=C0_2 model=cap_mim_m3_1 W=4.78 L=4.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -480 450 0 1 {name=l73 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} -480 510 0 1 {name=l74 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -360 480 0 0 {name=C0_3 model=cap_mim_m3_1 W=5.19 L=5.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -360 480 0 0 {name=C0_3 model=cap_mim_m3_1 W=4.78 L=4.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -360 450 0 1 {name=l75 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} -360 510 0 1 {name=l76 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 480 0 0 {name=C0_4 model=cap_mim_m3_1 W=5.19 L=5.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 480 0 0 {name=C0_4 model=cap_mim_m3_1 W=4.78 L=4.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -240 450 0 1 {name=l77 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} -240 510 0 1 {name=l78 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -120 480 0 0 {name=C0_5 model=cap_mim_m3_1 W=5.19 L=5.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 480 0 0 {name=C0_5 model=cap_mim_m3_1 W=4.78 L=4.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -120 450 0 1 {name=l79 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} -120 510 0 1 {name=l80 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=C0_6 model=cap_mim_m3_1 W=5.19 L=5.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=C0_6 model=cap_mim_m3_1 W=4.78 L=4.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l81 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l82 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 480 0 0 {name=C0_7 model=cap_mim_m3_1 W=5.19 L=5.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 480 0 0 {name=C0_7 model=cap_mim_m3_1 W=4.78 L=4.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 450 0 1 {name=l83 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 120 510 0 1 {name=l84 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 480 0 0 {name=C0_8 model=cap_mim_m3_1 W=5.19 L=5.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 480 0 0 {name=C0_8 model=cap_mim_m3_1 W=4.78 L=4.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 450 0 1 {name=l85 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 240 510 0 1 {name=l86 sig_type=std_logic lab=vg}
-T {C0, 8 units of 5.19 um, top plate on fb like the bank's units, in the bank's array} -600 560 0 0 0.18 0.18 {}
+T {C0, 8 units of 4.78 um, top plate on fb like the bank's units, in the bank's array} -600 560 0 0 0.18 0.18 {}
 T {C0 and the bank's unit are one cell shape, so they follow the MIM's edge term together.} -600 585 0 0 0.18 0.18 {}
 T {Its size puts the slow corner at 105 C and the fast corner at 25 C a spare phase code} -600 610 0 0 0.18 0.18 {}
 T {inside each end of the bank; see doc/design_notes.rst} -600 635 0 0 0.18 0.18 {}
