@@ -635,11 +635,12 @@ resistors with its inputs facing the vg and vmid lines. The cell is 549.7 x 440.
 Each pad on the right edge is 2 x 2 um. The labels vg, cin and sw0..sw3 mark the inner
 nodes for probes.
 
-With the stage extracted (C only), phase_loop reads 77.4 degrees at tt, 79.1 at
-ss_cold and 75.4 at ff_hot, the worst at bank code 0 in each (``signoff run
-signoff/phase.toml`` at aa5e0ad, SIGNOFF PASS). The extraction puts 36 fF between fb and
-vg and 33, 18 and 11 fF between fb and sw3, sw2 and sw1. Part of it is Magic counting
-the metal 4 over metal 3 beside each MIM unit, as in the TIA, and it is left in.
+With the stage extracted (C only), phase_loop reads 77.0 degrees at tt, 79.0 at
+ss_cold and 74.7 at ff_hot, the worst at bank code 0 in each (``signoff run
+signoff/phase.toml`` at 135969d, SIGNOFF PASS in 175 s wall and 212 s CPU). The
+extraction puts 32 fF between fb and vg and 33, 18 and 8 fF between fb and sw3, sw2 and
+sw1. Part of it is Magic counting the metal 4 over metal 3 beside each MIM unit, as in
+the TIA, and it is left in.
 
 .. list-table::
    :header-rows: 1
@@ -701,6 +702,14 @@ signoff/resmira.toml trim --samples 0``, the slow corner at 105 C and the fast c
 Both ends keep a spare code each way, with 0.4 codes more room at the slow end and 0.8
 at the fast end than the 0.9 and 13.4 of the schematic stage. The 30-sample sets were
 not rerun. The nominal phase code stays 6.
+
+Two planted faults cover the drawn stage. In signoff/phase.toml one bank unit's bottom
+plate joins the wrong bit, which LVS refuses. The bank's units at half area, the fault
+that resmira.toml's phase row catches, is now the same slip in capbank.sch and
+layout/phase.tcl, so LVS still matches and the extracted stage carries it. On a patched
+copy (``signoff sim signoff/resmira.toml trim --corner ff_hot --samples 0`` at 135969d)
+every ff_hot point saturates at phase code 15: 4.35 degrees at 105 C and 1.98 V, 4.06 and
+4.04 at 25 C.
 
 Crossed corners
 ---------------

@@ -83,8 +83,8 @@ flow or logic fault.
 | vmid | xschem/vmid.sch | vdd vss vmid vmid_tia |
 | tia | xschem/tia.sch (tia_ota.sch, tia_ladder.sch), drawn by layout/tia.tcl | vdd vss ib vmid_tia inn out fb g5 g4 g3 g2 g1 g0 |
 | amp | xschem/amp.sch | vdd vss ib inp inn out |
-| capbank | xschem/capbank.sch | a b well vss p3 p2 p1 p0 |
-| phase | spice/phase.spice | vdd vss ib vmid in out fb p3 p2 p1 p0 |
+| capbank | xschem/capbank.sch, inside phase | a b well vss p3 p2 p1 p0 |
+| phase | xschem/phase.sch (amp, capbank), drawn by layout/phase.tcl | vdd vss ib vmid in out fb p3 p2 p1 p0 |
 | driver | spice/driver.spice | vdd vss ib vmid in drv fb out |
 | resmira_core | spice/resmira.spice | vdd vss iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5..g0 p3..p0 bias_tia ib_tia bias_ph ib_ph bias_drv ib_drv |
 | resmira | spice/resmira.spice | vdd vss iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 |
@@ -114,6 +114,15 @@ layout/extract.tcl extracts the flattened cell with C only, and layout/merge.py 
 each device's parallel fingers while keeping every node's junction area, which made
 each trim shot five times faster than one device a finger for the same loop margin
 within 0.02 degrees. The picture is written by layout/plot.py from build/layout/tia/tia.gds.
+
+layout/phase.tcl draws the phase stage (549.7 x 440.8 um, most of it Cin) with the amp
+from layout/amp.tcl. Cin is 9 x 14 stacked units with cin on the shared metal 4 between
+plates of in. Rin and Rfb are one row of 20 res_high_po_1p41 units, ABBA by units with
+two dummies at each end. C0 and the bank's units form a 5 x 5 common-centroid array in a
+ring of dummies, and the bank's switches stand in a row below it. signoff/phase.toml
+holds the cell to DRC, LVS and phase_loop (its loop margin at bank codes 0, 7 and 15
+with a TIA-like source and the driver's input as load), and resmira.toml simulates its
+extraction. doc/design_notes.rst has the details.
 
 ## Model
 
