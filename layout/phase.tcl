@@ -20,7 +20,6 @@ set cin_rows 14
 set cin_pitch_x 33.49
 set cin_pitch_y 30.0
 device cin2 sky130_fd_pr__cap_mim_m3_2 w 28 l 28 nx $cin_columns ny $cin_rows tconnect 1 bconnect 1
-lassign [size cin2] cin_width cin_height
 set vss_y0 0.0
 set vss_y1 5.0
 place cin2 2.5 [expr {$vss_y1 + 7.0}]
@@ -206,7 +205,6 @@ for {set row 0} {$row < 7} {incr row} {
         }
     }
 }
-set cap_x1 [expr {$cap_x0 + 6 * $cap_pitch_x + $bank_unit + 1.86}]
 set cap_y1 [expr {$cap_y0 + 6 * $cap_pitch_y + $bank_unit + 0.4}]
 
 # fb: a metal 4 line down each column, joined over the array
@@ -243,7 +241,6 @@ foreach key [lsort [array names plate_reach]] {
 set unit_length 85.63
 set order {a b b a a b b a a b b a a b b a a b b a}
 device resistors sky130_fd_pr__res_high_po_1p41 l $unit_length nx 24 guard 1 viagl 100 viagr 100
-lassign [size resistors] res_width res_height
 set res_x0 [expr {$x0 + 6.0}]
 place resistors $res_x0 [expr {$fb_bus_y + 9.0}]
 lassign [bounds resistors] rx0 ry0 rx1 ry1
@@ -279,29 +276,19 @@ foreach side {top bottom} {
     rect m1 [column 23] $ya [expr {$rx1 + 0.1}] $yb
 }
 
-# Chains
-set previous {a {} b {}}
-foreach position [lsearch -all $order a] {
-    set i [expr {$position + 2}]
-    set last [dict get $previous a]
-    if {$last eq ""} {
-    } elseif {$i == $last + 1} {
-        bridge $last $i top
-    } else {
-        hwire m2 $track(jump_a) [to_track $last bottom $track(jump_a)] [to_track $i bottom $track(jump_a)] 0.4
+# Chains: letter, the side its neighbours are bridged on, the side it jumps on
+foreach {letter bridged jumps} {a top bottom b bottom top} {
+    set last ""
+    foreach position [lsearch -all $order $letter] {
+        set i [expr {$position + 2}]
+        if {$last ne "" && $i == $last + 1} {
+            bridge $last $i $bridged
+        } elseif {$last ne ""} {
+            set y $track(jump_$letter)
+            hwire m2 $y [to_track $last $jumps $y] [to_track $i $jumps $y] 0.4
+        }
+        set last $i
     }
-    dict set previous a $i
-}
-foreach position [lsearch -all $order b] {
-    set i [expr {$position + 2}]
-    set last [dict get $previous b]
-    if {$last eq ""} {
-    } elseif {$i == $last + 1} {
-        bridge $last $i bottom
-    } else {
-        hwire m2 $track(jump_b) [to_track $last top $track(jump_b)] [to_track $i top $track(jump_b)] 0.4
-    }
-    dict set previous b $i
 }
 
 # Ends: cin at A's first unit, vg at A's last and B's first, fb at B's last
@@ -315,9 +302,8 @@ to_track $b_first top $track(vg)
 hwire m2 $track(vg) $vg_left $vg_right
 tag vg m2 [expr {$vg_left + 1.0}] $track(vg)
 set cin_x [to_track $a_first top $track(cin)]
-set fb_x [expr {$rx1 + 1.5}]
-hwire m2 $track(fb) [to_track $b_last top $track(fb)] $fb_x
-
+set fb_line [expr {$rx1 + 1.5}]
+hwire m2 $track(fb) [to_track $b_last top $track(fb)] $fb_line
 tag cin m2 [expr {$cin_x - 1.0}] $track(cin)
 
 # cin: the bus over Cin, down the gap beside the array
@@ -349,7 +335,6 @@ foreach port [array names amp_pin] {
 
 # Right side: the fb line beside the resistors, the port fan-out right of the switch
 # row, and the vss spine on metal 4 past the amp
-set fb_line [expr {$rx1 + 1.5}]
 set fan_x0 [expr {max($row_end, $fb_line) + 3.0}]
 set fan_nets {vmid p0 p1 p2 p3}
 set fan_count [llength $fan_nets]
@@ -431,9 +416,8 @@ lassign $pin(vdd) x y
 vwire m3 $x $y $top_y 1.0
 
 # Resistor guard ring to the spine
-set y [expr {$res_cy}]
-hwire m1 $y [expr {$rx1 - 0.1}] $vss_spine 1.0
-stack $vss_spine $y 1 4
+hwire m1 $res_cy [expr {$rx1 - 0.1}] $vss_spine 1.0
+stack $vss_spine $res_cy 1 4
 
 # Ports, in the schematic's order; those at the right edge on 2 um pads
 proc edge_pad {net layer y index} {
