@@ -637,7 +637,7 @@ nodes for probes.
 
 With the stage extracted (C only), phase_loop reads 77.0 degrees at tt, 79.0 at
 ss_cold and 74.7 at ff_hot, the worst at bank code 0 in each (``signoff run
-signoff/phase.toml`` at 135969d, SIGNOFF PASS in 175 s wall and 212 s CPU). The
+signoff/phase.toml`` at 4539bf3, SIGNOFF PASS in 188 s wall and 227 s CPU). The
 extraction puts 32 fF between fb and vg and 33, 18 and 8 fF between fb and sw3, sw2 and
 sw1. Part of it is Magic counting the metal 4 over metal 3 overlap of each MIM unit, as in
 the TIA, and it is left in. The same count adds 18.6 pF between cin and in to Cin's
