@@ -325,7 +325,7 @@ proc switch_gate {g k} {
     stack $gx $top 1 2
     stack $gx $bottom 1 2
     vwire m2 $gx $top $bottom
-    port_tag g$k m2 $gx [dict get $g cy] [expr {13 - $k}]
+    set ::gate_pin($k) [list $gx [dict get $g cy]]
 }
 set switch_right 0.0
 foreach k {0 1 2 3 4} {
@@ -521,15 +521,32 @@ foreach name {XMPD2 XMA} {
 }
 rail [expr {$ota_x0 - 0.5}] [expr {$ota_x1 + 0.5}] [expr {$prow_top - 0.38}] [expr {$prow_top + 1.0}] $prow_top [expr {$prow_top + 2.2}] [expr {$prow_top + 0.6}] $gaps
 
-# Ports, in the schematic's order
-port_tag vdd m3 [expr {$ota_x0 - 0.2}] $vdd_y 1
-port_tag vss m3 [expr {$spine_vss - 0.45}] $vss_y 2
+# Ports at the cell's edges, in the schematic's order
+
+# Supplies, signals and fb end at the left edge, each on its own rail or track, so the
+# core reaches them with straight wires; the gain pins drop on metal 4 to the bottom
+# edge, past the ladder, where no other metal 4 runs.
+set edge_x -11.0
+rect m3 $edge_x $prow_top [expr {$ota_x0 - 0.5}] [expr {$prow_top + 2.2}]
+rect m3 $edge_x -2.2 [expr {$spine_vss - 0.75}] 0.0
+port_tag vdd m3 [expr {$edge_x + 0.5}] $vdd_y 1
+port_tag vss m3 [expr {$edge_x + 0.5}] $vss_y 2
 set index 3
 foreach net {ib vmid_tia inn out} {
-    port_tag $net m2 $start(n,$net) $track(n,$net) $index
+    hwire m2 $track(n,$net) $edge_x [expr {$start(n,$net) + 0.7}]
+    port_tag $net m2 [expr {$edge_x + 0.5}] $track(n,$net) $index
     incr index
 }
-port_tag fb m2 [expr {[lindex $fb_reach 0] - 0.7}] $fb_y 7
+hwire m2 $fb_y $edge_x [lindex $fb_reach 0]
+port_tag fb m2 [expr {$edge_x + 0.5}] $fb_y 7
+set bottom_y [lindex [bounds cin2] 1]
+set bottom_y [expr {min($bottom_y, $ay0 - 5.0)}]
+foreach k {5 4 3 2 1 0} {
+    lassign $gate_pin($k) x y
+    stack $x $y 2 4
+    vwire m4 $x $y [expr {$bottom_y + 0.25}] 0.5
+    port_tag g$k m4 $x [expr {$bottom_y + 0.5}] [expr {13 - $k}]
+}
 
 finish tia
 quit -noprompt
