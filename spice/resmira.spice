@@ -1,6 +1,5 @@
 * Resmira top level
 .include phase.spice
-.include driver.spice
 
 * core: every amplifier output and its feedback return are separate ports, and so are
 * each bias output and the amplifier input that it feeds
