@@ -6,48 +6,6 @@
 # each pad's centre and ::amp_size {width height}, both with the cell's lower left at
 # (0, 0). The caller then places it with getcell.
 
-proc amp_wire {name row source gate drain {sx 0} {dx 1} {gside left} {jog 0}} {
-    set g [geometry $name]
-    set w [dict get $g w]
-    set nf [dict get $g nf]
-    set side [expr {$row eq "n" ? "top" : "bottom"}]
-    set gx [expr {$gside eq "left" ? [stripe $g 0] - 0.8 : [stripe $g $nf] + 0.8}]
-    set gy [gate_bar $g $side $gx]
-    stack $gx $gy 1 2
-    drop $gate $row $gx $gy
-
-    # Below L = 0.5 um a lone gate contact's metal 1 is under the least area (met1.6),
-    # so the fingers' far ends are joined too.
-    if {[dict get $g l] < 0.5} {
-        gate_bar $g [expr {$side eq "top" ? "bottom" : "top"}] [stripe $g 0]
-    }
-    set cy [dict get $g cy]
-    set offset [expr {$w < 1.2 ? 0.0 : $w / 4.0}]
-    set ys [expr {$row eq "n" ? $cy - $offset : $cy + $offset}]
-    set yd [expr {$row eq "n" ? $cy + $offset : $cy - $offset}]
-    strap $g [every 0 $nf] $ys
-    strap $g [every 1 $nf] $yd
-    set xs [stripe $g $sx]
-    set xd [stripe $g $dx]
-
-    # At L = 0.35 neighbouring stripes are 0.64 um apart, too close for two m3 drops,
-    # so the terminal away from the gate moves out along its strap.
-    if {$jog} {
-        if {$gside eq "left"} {
-            set x [expr {[stripe $g [lindex [every 1 $nf] end]] + $jog}]
-            hwire m2 $yd $xd $x
-            set xd $x
-        } else {
-            set x [expr {[stripe $g 0] - $jog}]
-            hwire m2 $ys $x $xs
-            set xs $x
-        }
-    }
-    drop $source $row $xs $ys
-    drop $drain $row $xd $yd
-    return $g
-}
-
 proc draw_amp {} {
     global amp_pin amp_size
     array unset amp_pin
@@ -59,14 +17,13 @@ proc draw_amp {} {
     set y0 2.2
 
     # Bias resistors RS1 and RS2 at the left, one array with a dummy at each end
-    device xamp_rs sky130_fd_pr__res_high_po_1p41 l 48 nx 4 guard 1 viagl 100 viagr 100
-    place xamp_rs $x0 $y0
-    lassign [bounds xamp_rs] rx0 ry0 rx1 ry1
+    device rs sky130_fd_pr__res_high_po_1p41 l 48 nx 4 guard 1 viagl 100 viagr 100
+    place rs $x0 $y0
+    lassign [bounds rs] rx0 ry0 rx1 ry1
     set rcx [expr {($rx0 + $rx1) / 2.0}]
     set rcy [expr {($ry0 + $ry1) / 2.0}]
     set body [expr {(48.0 - 0.16) / 2.0}]
     set rs_top [expr {$rcy + $body + 1.05}]
-    set rs_bottom [expr {$rcy - $body - 1.05}]
     foreach i {0 1 2 3} {set column($i) [expr {$rcx + ($i - 1.5) * 1.89}]}
 
     # Dummies and the units' vss ends to the ring
@@ -88,46 +45,37 @@ proc draw_amp {} {
     # Input pair: fingers 2u and 2u+1 form unit u, ABBABAAB by units (A: M1 on inn and
     # c1, B: M2 on inp and c2), with a dummy at each end
     set units {a b b a b a a b}
-    mos xamp_dummy_left nfet_01v8_lvt 7.5 1 2 viagb 100
-    mos xamp_pair nfet_01v8_lvt 7.5 1 16 viagb 100
-    mos xamp_dummy_right nfet_01v8_lvt 7.5 1 2 viagb 100
+    mos dummy_left nfet_01v8_lvt 7.5 1 2 viagb 100
+    mos pair nfet_01v8_lvt 7.5 1 16 viagb 100
+    mos dummy_right nfet_01v8_lvt 7.5 1 2 viagb 100
 
-    # Nfet row: name model, finger w, l, nf, source gate drain, drop stripes, gate side, jog
-    set nrow {
-        {XMB0 nfet_01v8 8 2 1 vss ib ib 0 1 left 0}
-        {XMNR nfet_01v8 8 2 1 vss ib nr 0 1 left 0}
-        {XMNRC nfet_01v8_lvt 10 0.5 8 nr ib pb 0 1 left 0}
-        {XMT nfet_01v8 11 2 8 vss ib tail 0 1 left 0}
-        {XMCD nfet_01v8_lvt 0.42 2 1 tail vcas vcas 0 1 left 0}
-        pair
-        {XM1C nfet_01v8_lvt 10 0.5 6 c1 vcas d1 0 1 left 0}
-        {XM2C nfet_01v8_lvt 10 0.5 6 c2 vcas gp 0 1 left 0}
-        {XMNP nfet_01v8 8 2 1 vss ib vbp 0 1 left 0}
-        {XMBOT nfet_01v8 4 2 1 vss ib gn 0 1 left 0}
-        {XMDN1 nfet_01v8_lvt 7 1 1 vss sn1 sn1 0 1 left 0}
+    # Nfet row, the pair in its middle (items as draw.tcl's rows)
+    set nrow_left {
+        {XMB0 nfet_01v8 8 2 1 vss ib ib 0 1 left}
+        {XMNR nfet_01v8 8 2 1 vss ib nr 0 1 left}
+        {XMNRC nfet_01v8_lvt 10 0.5 8 nr ib pb 0 1 left}
+        {XMT nfet_01v8 11 2 8 vss ib tail 0 1 left}
+        {XMCD nfet_01v8_lvt 0.42 2 1 tail vcas vcas 0 1 left}
+    }
+    set nrow_right {
+        {XM1C nfet_01v8_lvt 10 0.5 6 c1 vcas d1 0 1 left}
+        {XM2C nfet_01v8_lvt 10 0.5 6 c2 vcas gp 0 1 left}
+        {XMNP nfet_01v8 8 2 1 vss ib vbp 0 1 left}
+        {XMBOT nfet_01v8 4 2 1 vss ib gn 0 1 left}
+        {XMDN1 nfet_01v8_lvt 7 1 1 vss sn1 sn1 0 1 left}
         {XMDN2 nfet_01v8_lvt 10 0.35 1 sn1 vbn vbn 0 1 left 0.9}
         {XMFN nfet_01v8_lvt 5 0.35 1 gn vbn gp 0 1 left 0.9}
-        {XMN nfet_01v8_lvt 10 1 8 vss gn out 0 1 left 0}
+        {XMN nfet_01v8_lvt 10 1 8 vss gn out 0 1 left}
     }
-    set x $ota_x0
-    foreach item $nrow {
-        if {$item eq "pair"} {
-            foreach name {xamp_dummy_left xamp_pair xamp_dummy_right} {
-                place $name $x $y0
-                set x [lindex [bounds $name] 2]
-            }
-            continue
-        }
-        lassign $item name model w l nf source gate drain sx dx gside jog
-        mos xamp_$name $model $w $l $nf viagb 100
-        place xamp_$name $x $y0
-        amp_wire xamp_$name n $source $gate $drain $sx $dx $gside $jog
-        set x [expr {[lindex [bounds xamp_$name] 2] + ($jog ? 1.0 : 0.0)}]
+    set x [nfet_row $nrow_left $ota_x0 $y0]
+    foreach name {dummy_left pair dummy_right} {
+        place $name $x $y0
+        set x [lindex [bounds $name] 2]
     }
-    set nrow_end $x
+    set nrow_end [nfet_row $nrow_right $x $y0]
 
     # Pair gates: inn at the top, inp at the bottom
-    set g [geometry xamp_pair]
+    set g [geometry pair]
     set cy [dict get $g cy]
     set top [pad_y $g top]
     set bottom [pad_y $g bottom]
@@ -152,7 +100,7 @@ proc draw_amp {} {
     drop inn n [stripe $g 14] $top
 
     # Dummies on vss
-    foreach dummy {xamp_dummy_left xamp_dummy_right} {
+    foreach dummy {dummy_left dummy_right} {
         set d [geometry $dummy]
         set y [gate_bar $d top [finger $d 0]]
         set x [finger $d 0]
@@ -162,100 +110,39 @@ proc draw_amp {} {
         drop vss n [stripe $d 0] [dict get $d cy]
     }
 
-    # Pfet row, as the nfet row; own_well puts the well on the source
+    # Pfet row
     set prow {
-        {XMPR pfet_01v8_lvt 8 2 2 vdd pb pb 0 1 left 0 0}
-        {XMPC pfet_01v8_lvt 8 2 1 vdd pb vcas 0 1 left 0 0}
-        {XMPN pfet_01v8_lvt 8 2 2 vdd pb vbn 0 1 left 0 0}
-        {XMTOP pfet_01v8_lvt 8 2 1 vdd pb gp 0 1 left 0 0}
-        {XM3 pfet_01v8_lvt 9 2 16 vdd d1 d1 0 1 left 0 0}
-        {XM4 pfet_01v8_lvt 9 2 16 vdd d1 gp 0 1 left 0 0}
-        {XMDP1 pfet_01v8_lvt 9 1 2 vdd sp1 sp1 0 1 left 0 0}
-        {XMDP2 pfet_01v8_lvt 10 0.35 4 sp1 vbp vbp 0 3 right 1 0}
+        {XMPR pfet_01v8_lvt 8 2 2 vdd pb pb 0 1 left 0}
+        {XMPC pfet_01v8_lvt 8 2 1 vdd pb vcas 0 1 left 0}
+        {XMPN pfet_01v8_lvt 8 2 2 vdd pb vbn 0 1 left 0}
+        {XMTOP pfet_01v8_lvt 8 2 1 vdd pb gp 0 1 left 0}
+        {XM3 pfet_01v8_lvt 9 2 16 vdd d1 d1 0 1 left 0}
+        {XM4 pfet_01v8_lvt 9 2 16 vdd d1 gp 0 1 left 0}
+        {XMDP1 pfet_01v8_lvt 9 1 2 vdd sp1 sp1 0 1 left 0}
+        {XMDP2 pfet_01v8_lvt 10 0.35 4 sp1 vbp vbp 0 3 right 1}
         {XMFP pfet_01v8_lvt 10 0.35 2 gp vbp gn 0 1 right 1 1.0}
-        {XMP pfet_01v8_lvt 10 1 20 vdd gp out 0 1 left 0 0}
+        {XMP pfet_01v8_lvt 10 1 20 vdd gp out 0 1 left 0}
     }
-    set prow_height 0
-    foreach item $prow {
-        lassign $item name model w l nf
-        set via [expr {[lindex $item 11] ? "viagl" : "viagt"}]
-        mos xamp_$name $model $w $l $nf $via 100
-        set prow_height [expr {max($prow_height, [lindex [size xamp_$name] 1])}]
-    }
+    set prow_height [pfet_devices $prow]
 
-    # Channel tracks, the nfet row's below the pfet row's
-    # The ports' tracks are 2.4 um apart, room for their pads at the left end.
+    # Channel; the ports' tracks are 2.4 um apart, room for their pads at the left end
     set ntracks {inp - - inn - - ib tail c1 c2 d1 gp vcas nr pb vbp gn vbn sn1 out}
     set ptracks {pb vcas vbn gp d1 sp1 vbp gn out}
     set right_links {gp vbp gn out}
     set nrow_top $y0
-    foreach name [concat xamp_pair [lmap item $nrow {expr {$item eq "pair" ? "xamp_pair" : "xamp_[lindex $item 0]"}}]] {
+    foreach name [concat pair [lmap item [concat $nrow_left $nrow_right] {lindex $item 0}]] {
         set nrow_top [expr {max($nrow_top, [lindex [bounds $name] 3])}]
     }
-    set y [expr {$nrow_top + 1.2}]
-    foreach name $ntracks {
-        if {$name ne "-"} {set track(n,$name) $y}
-        set y [expr {$y + 0.8}]
-    }
-    set y [expr {$y + 0.4}]
-    foreach name $ptracks {
-        set track(p,$name) $y
-        set y [expr {$y + 0.8}]
-    }
-    set prow_bottom [expr {$y + 0.8}]
+    set prow_bottom [expr {[channel_tracks $ntracks $ptracks [expr {$nrow_top + 1.2}]] + 0.8}]
     set prow_top [expr {$prow_bottom + $prow_height}]
-
-    set x $ota_x0
-    set gaps {}
-    foreach item $prow {
-        lassign $item name model w l nf source gate drain sx dx gside own_well jog
-        if {$own_well} {set x [expr {$x + 1.5}]}
-        set height [lindex [size xamp_$name] 1]
-        place xamp_$name $x [expr {$prow_top - $height}]
-        set g [amp_wire xamp_$name p $source $gate $drain $sx $dx $gside $jog]
-        lassign [bounds xamp_$name] bx0 by0 bx1 by1
-        if {$own_well} {
-            set ring [expr {$bx0 + 0.265}]
-            hwire m1 [dict get $g cy] $ring [stripe $g 0] 0.3
-            lappend gaps [list [expr {$bx0 - 0.3}] [expr {$bx1 + 0.3}]]
-            set x [expr {$bx1 + 1.5}]
-        } else {
-            set x $bx1
-        }
-    }
-    set prow_end $x
+    lassign [pfet_row $prow $ota_x0 $prow_top] prow_end gaps
     set ota_x1 [expr {max($nrow_end, $prow_end)}]
     foreach name $left_links {set link_x($name) [expr {$ota_x0 - 1.5 - 0.9 * [lsearch $left_links $name]}]}
     foreach name $right_links {set link_x($name) [expr {$ota_x1 + 1.5 + 0.9 * [lsearch $right_links $name]}]}
 
-    # Rails
-    set vss_y [expr {$y0 - 1.1}]
-    set vdd_y [expr {$prow_top + 1.1}]
-
-    # Drops to tracks and rails
-    foreach item $::drops {
-        lassign $item name row x y
-        if {$name eq "vss"} {
-            vwire m3 $x $y $vss_y
-        } elseif {$name eq "vdd"} {
-            vwire m3 $x $y $vdd_y
-        } else {
-            set ty $track($row,$name)
-            vwire m3 $x $y $ty
-            stack $x $ty 2 3
-            lappend reach($row,$name) $x
-        }
-    }
-
-    # Links between a net's two tracks
-    foreach name [concat $left_links $right_links] {
-        set x $link_x($name)
-        vwire m3 $x $track(n,$name) $track(p,$name)
-        stack $x $track(n,$name) 2 3
-        stack $x $track(p,$name) 2 3
-        lappend reach(n,$name) $x
-        lappend reach(p,$name) $x
-    }
+    # Drops to tracks and rails, and links between a net's two tracks
+    route_drops [expr {$y0 - 1.1}] [expr {$prow_top + 1.1}]
+    link_tracks [concat $left_links $right_links]
 
     # RS1 on c1 and RS2 on c2, up the resistors to their top ends
     foreach {name i} {c1 1 c2 2} {
@@ -268,10 +155,10 @@ proc draw_amp {} {
 
     # CC, four units right of the links, columns joined over the top
     set cc_x0 [expr {$link_x(out) + 3.0}]
-    device xamp_cc sky130_fd_pr__cap_mim_m3_1 w 22.42 l 22.42 nx 2 ny 2
-    place xamp_cc $cc_x0 $y0
-    lassign [bounds xamp_cc] cx0 cy0 cx1 cy1
-    set pitch [expr {([lindex [size xamp_cc] 0] + 1.2) / 2.0}]
+    device cc sky130_fd_pr__cap_mim_m3_1 w 22.42 l 22.42 nx 2 ny 2
+    place cc $cc_x0 $y0
+    lassign [bounds cc] cx0 cy0 cx1 cy1
+    set pitch [expr {([lindex [size cc] 0] + 1.2) / 2.0}]
     set tops {}
     set bottoms {}
     foreach k {0 1} {
@@ -294,16 +181,10 @@ proc draw_amp {} {
         rect m3 $link_x(out) [expr {$y - 2.0}] [expr {$cx0 + 0.1}] [expr {$y + 2.0}]
     }
 
-    # Tracks, the ports' own out to their pads
-    set pad_x [expr {$rx0 - 1.2}]
+    # Tracks, the ports' own out to their pads at the left edge
+    set pad_x [expr {$rx0 - 0.2}]
     foreach port {ib inp inn} {lappend reach(n,$port) $pad_x}
-    foreach key [lsort [array names reach]] {
-        lassign [split $key ,] row name
-        set xs [lsort -real $reach($key)]
-        set start [expr {$name in {ib inp inn} ? [lindex $xs 0] : [lindex $xs 0] - 1.0}]
-        hwire m2 $track($row,$name) $start [lindex $xs end]
-        if {$name ni {ib inp inn out}} {tag $name m2 [expr {[lindex $xs end] - 0.2}] $track($row,$name)}
-    }
+    lay_tracks {ib inp inn out}
 
     # vss under the nfet row and the resistors, vdd over the pfet row
     rail $rx0 [expr {$ota_x1 + 0.5}] [expr {$y0 - 1.0}] [expr {$y0 + 0.38}] [expr {$y0 - 2.2}] $y0 [expr {$y0 - 0.6}]
@@ -313,7 +194,7 @@ proc draw_amp {} {
     # Port pads
     set pads [list vdd m3 [expr {$ota_x0 + 1.0}] [expr {$prow_top + 1.1}] \
         vss m3 [expr {$rx0 + 1.0}] [expr {$y0 - 1.1}]]
-    foreach port {ib inp inn} {lappend pads $port m2 [expr {$pad_x + 0.6}] $track(n,$port)}
+    foreach port {ib inp inn} {lappend pads $port m2 [expr {$pad_x - 0.4}] $track(n,$port)}
     lappend pads out m3 $link_x(out) $out_bottom
     set index 0
     foreach {port layer x y} $pads {

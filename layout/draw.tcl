@@ -174,7 +174,7 @@ proc drop {net row x y} {
 }
 
 # OTA transistor wiring
-proc wire_mos {name row source gate drain {sx 0} {dx 1} {gside left}} {
+proc wire_mos {name row source gate drain {sx 0} {dx 1} {gside left} {jog 0}} {
     set g [geometry $name]
     set w [dict get $g w]
     set nf [dict get $g nf]
@@ -183,15 +183,150 @@ proc wire_mos {name row source gate drain {sx 0} {dx 1} {gside left}} {
     set gy [gate_bar $g $side $gx]
     stack $gx $gy 1 2
     drop $gate $row $gx $gy
+
+    # Below L = 0.5 um a lone gate contact's metal 1 is under the least area (met1.6),
+    # so the fingers' far ends are joined too.
+    if {[dict get $g l] < 0.5} {
+        gate_bar $g [expr {$side eq "top" ? "bottom" : "top"}] [stripe $g 0]
+    }
     set cy [dict get $g cy]
     set offset [expr {$w < 1.2 ? 0.0 : $w / 4.0}]
     set ys [expr {$row eq "n" ? $cy - $offset : $cy + $offset}]
     set yd [expr {$row eq "n" ? $cy + $offset : $cy - $offset}]
     strap $g [every 0 $nf] $ys
     strap $g [every 1 $nf] $yd
-    drop $source $row [stripe $g $sx] $ys
-    drop $drain $row [stripe $g $dx] $yd
+    set xs [stripe $g $sx]
+    set xd [stripe $g $dx]
+
+    # At L = 0.35 neighbouring stripes are 0.64 um apart, too close for two m3 drops,
+    # so a jog moves the terminal away from the gate out along its strap.
+    if {$jog} {
+        if {$gside eq "left"} {
+            set x [expr {[stripe $g [lindex [every 1 $nf] end]] + $jog}]
+            hwire m2 $yd $xd $x
+            set xd $x
+        } else {
+            set x [expr {[stripe $g 0] - $jog}]
+            hwire m2 $ys $x $xs
+            set xs $x
+        }
+    }
+    drop $source $row $xs $ys
+    drop $drain $row $xd $yd
     return $g
+}
+
+# Rows of an OTA
+
+# A row item: name model, finger w, l, nf, source gate drain, drop stripes, gate side,
+# then for a pfet its own well (bulk on source), and optionally a jog (see wire_mos).
+# A jogged device keeps 1 um clear on the jog's side.
+
+proc nfet_row {items x y} {
+    foreach item $items {
+        lassign $item name model w l nf source gate drain sx dx gside jog
+        if {$jog eq ""} {set jog 0}
+        mos $name $model $w $l $nf viagb 100
+        place $name $x $y
+        wire_mos $name n $source $gate $drain $sx $dx $gside $jog
+        set x [expr {[lindex [bounds $name] 2] + ($jog ? 1.0 : 0.0)}]
+    }
+    return $x
+}
+
+# The pfet row's devices come first, so that the channel below them can be sized
+proc pfet_devices {items} {
+    set height 0
+    foreach item $items {
+        lassign $item name model w l nf source gate drain sx dx gside own_well
+        mos $name $model $w $l $nf [expr {$own_well ? "viagl" : "viagt"}] 100
+        set height [expr {max($height, [lindex [size $name] 1])}]
+    }
+    return $height
+}
+
+# The row hangs from top. Returns its end and the gaps that the vdd rail's metal 1 must
+# leave around the own wells, whose rings are on other nets.
+proc pfet_row {items x top} {
+    set gaps {}
+    foreach item $items {
+        lassign $item name model w l nf source gate drain sx dx gside own_well jog
+        if {$jog eq ""} {set jog 0}
+        if {$own_well} {set x [expr {$x + 1.5}]}
+        set height [lindex [size $name] 1]
+        place $name $x [expr {$top - $height}]
+        set g [wire_mos $name p $source $gate $drain $sx $dx $gside $jog]
+        lassign [bounds $name] x0 y0 x1 y1
+        if {$own_well} {
+            hwire m1 [dict get $g cy] [expr {$x0 + 0.265}] [stripe $g 0] 0.3
+            lappend gaps [list [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]]
+            set x [expr {$x1 + 1.5}]
+        } else {
+            set x $x1
+        }
+    }
+    return [list $x $gaps]
+}
+
+# Channel between the rows
+
+# Tracks 0.8 um apart from y up, the nfet row's below the pfet row's; a "-" leaves one
+# free. Sets the caller's track(n,NET) and track(p,NET) and returns the channel's top.
+proc channel_tracks {ntracks ptracks y} {
+    upvar track track
+    foreach net $ntracks {
+        if {$net ne "-"} {set track(n,$net) $y}
+        set y [expr {$y + 0.8}]
+    }
+    set y [expr {$y + 0.4}]
+    foreach net $ptracks {
+        set track(p,$net) $y
+        set y [expr {$y + 0.8}]
+    }
+    return $y
+}
+
+# Each drop on metal 3 to its row's track or to a rail, noted in the caller's reach
+proc route_drops {vss_y vdd_y} {
+    upvar track track reach reach
+    foreach item $::drops {
+        lassign $item net row x y
+        if {$net eq "vss"} {
+            vwire m3 $x $y $vss_y
+        } elseif {$net eq "vdd"} {
+            vwire m3 $x $y $vdd_y
+        } else {
+            set ty $track($row,$net)
+            vwire m3 $x $y $ty
+            stack $x $ty 2 3
+            lappend reach($row,$net) $x
+        }
+    }
+}
+
+# Links between a net's two tracks, at the caller's link_x(NET)
+proc link_tracks {nets} {
+    upvar track track reach reach link_x link_x
+    foreach net $nets {
+        set x $link_x($net)
+        vwire m3 $x $track(n,$net) $track(p,$net)
+        stack $x $track(n,$net) 2 3
+        stack $x $track(p,$net) 2 3
+        lappend reach(n,$net) $x
+        lappend reach(p,$net) $x
+    }
+}
+
+# Each track on metal 2 across all that reaches it, named at its start unless untagged
+proc lay_tracks {untagged} {
+    upvar track track reach reach start start
+    foreach key [lsort [array names reach]] {
+        lassign [split $key ,] row net
+        set xs [lsort -real $reach($key)]
+        hwire m2 $track($row,$net) [expr {[lindex $xs 0] - 1.0}] [lindex $xs end]
+        set start($key) [expr {[lindex $xs 0] - 0.7}]
+        if {$net ni $untagged} {tag $net m2 $start($key) $track($row,$net)}
+    }
 }
 
 # Supply rail on metal 1 and metal 3, stitched every 8 um

@@ -90,15 +90,7 @@ set nrow {
     {XMB nfet_01v8_lvt 1.6 0.5 5 b vgb a 0 3 left}
     {XMN nfet_01v8_lvt 10 0.5 44 vss b out 0 1 left}
 }
-set x $pair_end
-foreach item $nrow {
-    lassign $item name model w l nf source gate drain sx dx gside
-    mos $name $model $w $l $nf viagb 100
-    place $name $x 0.0
-    wire_mos $name n $source $gate $drain $sx $dx $gside
-    set x [lindex [bounds $name] 2]
-}
-set nrow_end $x
+set nrow_end [nfet_row $nrow $pair_end 0.0]
 
 # Pfet row, as the nfet row; the last field gives a well of its own (bulk on source)
 set prow {
@@ -120,16 +112,7 @@ set prow {
     {XMA pfet_01v8_lvt 40 0.5 5 a vga b 2 3 right 1}
     {XMP pfet_01v8_lvt 6 1 44 vdd a out 0 1 left 0}
 }
-set prow_height 0
-foreach item $prow {
-    lassign $item name model w l nf
-    if {[lindex $item end]} {
-        mos $name $model $w $l $nf viagl 100
-    } else {
-        mos $name $model $w $l $nf viagt 100
-    }
-    set prow_height [expr {max($prow_height, [lindex [size $name] 1])}]
-}
+set prow_height [pfet_devices $prow]
 
 # Channel tracks, the nfet row's below the pfet row's
 set ntracks {vmid_tia inn tail pd1 pd2 d1 d2 vcas ib nb1 vbp vcp vga vcn x y1 y2 b a vgb na1 out}
@@ -139,35 +122,9 @@ set right_links {vga vgb a b out}
 
 set nrow_top [lindex [bounds pair0] 3]
 foreach item $nrow {set nrow_top [expr {max($nrow_top, [lindex [bounds [lindex $item 0]] 3])}]}
-set y [expr {$nrow_top + 1.2}]
-foreach net $ntracks {
-    set track(n,$net) $y
-    set y [expr {$y + 0.8}]
-}
-set y [expr {$y + 0.4}]
-foreach net $ptracks {
-    set track(p,$net) $y
-    set y [expr {$y + 0.8}]
-}
-set prow_bottom [expr {$y + 0.8}]
+set prow_bottom [expr {[channel_tracks $ntracks $ptracks [expr {$nrow_top + 1.2}]] + 0.8}]
 set prow_top [expr {$prow_bottom + $prow_height}]
-
-set x 0.0
-foreach item $prow {
-    lassign $item name model w l nf source gate drain sx dx gside own_well
-    if {$own_well} {set x [expr {$x + 1.5}]}
-    set height [lindex [size $name] 1]
-    place $name $x [expr {$prow_top - $height}]
-    set g [wire_mos $name p $source $gate $drain $sx $dx $gside]
-    if {$own_well} {
-        set ring [expr {[dict get $g x0] + 0.265}]
-        hwire m1 [dict get $g cy] $ring [stripe $g 0] 0.3
-        set x [expr {[lindex [bounds $name] 2] + 1.5}]
-    } else {
-        set x [lindex [bounds $name] 2]
-    }
-}
-set prow_end $x
+lassign [pfet_row $prow 0.0 $prow_top] prow_end gaps
 
 set ota_x0 0.0
 set ota_x1 [expr {max($nrow_end, $prow_end)}]
@@ -179,30 +136,9 @@ foreach net $right_links {set link_x($net) [expr {$ota_x1 + 1.5 + 0.9 * [lsearch
 set vss_y -1.1
 set vdd_y [expr {$prow_top + 1.1}]
 
-# Drops to tracks and rails
-foreach item $drops {
-    lassign $item net row x y
-    if {$net eq "vss"} {
-        vwire m3 $x $y $vss_y
-    } elseif {$net eq "vdd"} {
-        vwire m3 $x $y $vdd_y
-    } else {
-        set ty $track($row,$net)
-        vwire m3 $x $y $ty
-        stack $x $ty 2 3
-        lappend reach($row,$net) $x
-    }
-}
-
-# Links between a net's two tracks
-foreach net [concat $left_links $right_links] {
-    set x $link_x($net)
-    vwire m3 $x $track(n,$net) $track(p,$net)
-    stack $x $track(n,$net) 2 3
-    stack $x $track(p,$net) 2 3
-    lappend reach(n,$net) $x
-    lappend reach(p,$net) $x
-}
+# Drops to tracks and rails, and links between a net's two tracks
+route_drops $vss_y $vdd_y
+link_tracks [concat $left_links $right_links]
 
 # Gain ladder
 
@@ -503,22 +439,11 @@ vwire m4 $pd2_x $track(n,pd2) $middle(cc1) 0.6
 hwire m4 $middle(cc1) $pd2_x [expr {$cc_x0 + 3.0}] 0.6
 
 # Tracks and rails
-foreach key [lsort [array names reach]] {
-    lassign [split $key ,] row net
-    set xs [lsort -real $reach($key)]
-    hwire m2 $track($row,$net) [expr {[lindex $xs 0] - 1.0}] [lindex $xs end]
-    set start($key) [expr {[lindex $xs 0] - 0.7}]
-    if {$net ni {ib vmid_tia inn out}} {tag $net m2 $start($key) $track($row,$net)}
-}
+lay_tracks {ib vmid_tia inn out}
 
 # vss under the nfet row, vdd over the pfet row
 rail [expr {$spine_vss - 0.75}] [expr {$rz_x0 + 1.0}] -1.0 0.38 -2.2 0.0 -0.6
 rect m3 [expr {$rz_x0 + 1.0}] -2.2 $cin_plane_x1 -1.2
-set gaps {}
-foreach name {XMPD2 XMA} {
-    lassign [bounds $name] x0 y0 x1 y1
-    lappend gaps [list [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]]
-}
 rail [expr {$ota_x0 - 0.5}] [expr {$ota_x1 + 0.5}] [expr {$prow_top - 0.38}] [expr {$prow_top + 1.0}] $prow_top [expr {$prow_top + 2.2}] [expr {$prow_top + 0.6}] $gaps
 
 # Ports, in the schematic's order
