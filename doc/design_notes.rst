@@ -564,6 +564,151 @@ under each unit, about 1.09 pF between inn and fb (4.5% of Cf) and 170 fF on eac
 c1 and c2. It is left in, so the extracted TIA carries slightly more feedback and
 compensation capacitance than drawn.
 
+Amplifier and driver layout
+---------------------------
+
+layout/amp.tcl draws the amplifier as a cell of its own (``draw_amp``), which the phase
+stage and the driver both place. Its devices stand in an nfet row and a pfet row on
+either side of a channel of metal 2 tracks, built by the same row and channel
+procedures of layout/draw.tcl as the TIA's OTA (moving them there left the TIA's
+extraction unchanged, device for device and capacitor for capacitor). The input pair is
+one 16-finger block running ABBABAAB by finger pairs, with a 2-finger dummy on vss at
+each end. Three finger pairs a side can't share a centroid in one row, so XM1 and XM2
+went from six fingers to eight (still 60/1, now 7.5 um fingers). CC is four 22.42 um
+units in place of one 45 um plate, because the kit's MIM PCell stops at 30 um. The four
+read 4.068 pF against 4.077 pF for the single plate (tt, 1 MHz, kit models). RS1 and
+RS2 share one array with a dummy at each end, left of the rows. The amp's wire loads
+left its schematic, and the phase stage's schematic sees the same cell.
+
+The cell is 215.6 x 56.0 um. Its ports sit on 1.6 um pads that a straight wire reaches
+from outside the cell, and ``::amp_pin`` gives their centres from the cell's lower left:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 30 15 40
+
+   * - Port
+     - Pad centre (um)
+     - Layer
+     - Reached from
+   * - vdd
+     - 17.74, 54.19
+     - metal 3
+     - above
+   * - vss
+     - 2.40, 1.10
+     - metal 3
+     - below
+   * - ib
+     - 0.80, 21.30
+     - metal 2
+     - the left
+   * - inp
+     - 0.80, 16.50
+     - metal 2
+     - the left
+   * - inn
+     - 0.80, 18.90
+     - metal 2
+     - the left
+   * - out
+     - 162.88, 0.80
+     - metal 3
+     - below
+
+layout/driver.tcl places the amp over one row of the driver's resistors. Rin and Rf are
+each eight res_high_po_5p73 units of 42.85 um in series, 20.0 kohm with their heads at
+tt like the single 351.8 um device they replace, and the 16 units run ABBAABBA twice
+between two dummies at each end, so both centroids sit at the row's middle. R_aa and
+C_aa stand beside the row. The cell is 222.6 x 117.3 um, with vdd and vss as metal 3
+rails along its top and bottom and every port on a 2 um pad at its edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 30 15 40
+
+   * - Port
+     - Pad centre (um)
+     - Layer
+     - Edge
+   * - vdd
+     - 1.0, 115.8
+     - metal 3
+     - top rail, full width
+   * - vss
+     - 1.0, 1.5
+     - metal 3
+     - bottom rail, full width
+   * - ib
+     - 1.0, 78.6
+     - metal 2
+     - left
+   * - vmid
+     - 1.0, 73.8
+     - metal 2
+     - left
+   * - in
+     - 1.0, 55.9
+     - metal 2
+     - left
+   * - drv
+     - 221.6, 47.5
+     - metal 3
+     - right
+   * - fb
+     - 221.6, 55.9
+     - metal 2
+     - right
+   * - out
+     - 221.6, 16.4
+     - metal 3
+     - right
+
+signoff/driver.toml ends SIGNOFF PASS: no DRC error in KLayout's deck or Magic's rules,
+LVS matched (46 devices, 8 ports) and 1103 fF of extracted wiring. Its row driver_loop
+reads the driver alone with R_aa and 2 pF at out, its input held at mid-rail:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - driver_loop, degrees
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Extracted (signoff run at 450522c)
+     - 53.54
+     - 50.42
+     - 56.46
+   * - Schematic (``signoff sim signoff/driver.toml driver_loop --schematic``, f18326f)
+     - 54.41
+     - 51.30
+     - 57.18
+
+In the whole chain (``signoff run signoff/resmira.toml`` at 5cf822a, driver and TIA
+extracted) driver_stability reads 53.42, 55.68 and 51.44 degrees at tt, ss_cold and
+ff_hot, against 52.8 at ff_hot with the driver's schematic (make test at 8aa3dcc). Every
+row of that run was met, with the trims on gain codes 2 to 62 and phase codes 1 to 14 as
+before. The phase row's worst moved from 5.849 to 5.874 degrees (ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 28
+
+   * - Attempt
+     - Missed
+     - Cause
+     - Fix
+   * - Amp rows wired as the TIA's, with MDN2, MFN, MDP2 and MFP at L = 0.35 um
+     - DRC in driver.toml: met1.6 (least metal 1 area), 8 in KLayout's deck and 24 in
+       Magic's rules
+     - At L = 0.35 the PCell's gate contact on each finger carries 0.071 um2 of metal 1,
+       and only the side facing the channel was joined. The TIA's rows have no device
+       under L = 0.5
+     - wire_mos joins the far gate contacts too below L = 0.5, and jogs one drop of
+       such a device along its strap, since its stripes are too close for two metal 3
+       drops
+
 Crossed corners
 ---------------
 

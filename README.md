@@ -82,10 +82,10 @@ flow or logic fault.
 | bias | xschem/bias.sch | vdd vss ib_tia ib_ph ib_drv |
 | vmid | xschem/vmid.sch | vdd vss vmid vmid_tia |
 | tia | xschem/tia.sch (tia_ota.sch, tia_ladder.sch), drawn by layout/tia.tcl | vdd vss ib vmid_tia inn out fb g5 g4 g3 g2 g1 g0 |
-| amp | xschem/amp.sch | vdd vss ib inp inn out |
+| amp | xschem/amp.sch, drawn by layout/amp.tcl | vdd vss ib inp inn out |
 | capbank | xschem/capbank.sch | a b well vss p3 p2 p1 p0 |
 | phase | spice/phase.spice | vdd vss ib vmid in out fb p3 p2 p1 p0 |
-| driver | spice/driver.spice | vdd vss ib vmid in drv fb out |
+| driver | xschem/driver.sch (amp inside), drawn by layout/driver.tcl | vdd vss ib vmid in drv fb out |
 | resmira_core | spice/resmira.spice | vdd vss iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5..g0 p3..p0 bias_tia ib_tia bias_ph ib_ph bias_drv ib_drv |
 | resmira | spice/resmira.spice | vdd vss iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 |
 
@@ -114,6 +114,15 @@ layout/extract.tcl extracts the flattened cell with C only, and layout/merge.py 
 each device's parallel fingers while keeping every node's junction area, which made
 each trim shot five times faster than one device a finger for the same loop margin
 within 0.02 degrees. The picture is written by layout/plot.py from build/layout/tia/tia.gds.
+
+layout/amp.tcl draws the amplifier as its own cell, which the phase stage and the driver
+place. Its pair is one 16-finger ABBABAAB block with a dummy at each end, and its ports
+sit on pads at the cell's edge. layout/driver.tcl places it over one row of the driver's
+Rin and Rf units (eight res_high_po_5p73 units each, interdigitated ABBAABBA twice between
+two dummies at each end), with R_aa and C_aa beside the row. Every driver port is a pad
+at the cell's edge, and vdd and vss run as metal 3 rails along its top and bottom.
+signoff/driver.toml holds the drawn driver to DRC, LVS and one row of its own,
+driver_loop (the loop's phase margin with R_aa and 2 pF at out).
 
 ## Model
 
