@@ -86,6 +86,10 @@ flow or logic fault.
 | capbank | xschem/capbank.sch, inside phase | a b well vss p3 p2 p1 p0 |
 | phase | xschem/phase.sch (amp, capbank), drawn by layout/phase.tcl | vdd vss ib vmid in out fb p3 p2 p1 p0 |
 | driver | spice/driver.spice | vdd vss ib vmid in drv fb out |
+| amp | xschem/amp.sch, drawn by layout/amp.tcl | vdd vss ib inp inn out |
+| capbank | xschem/capbank.sch | a b well vss p3 p2 p1 p0 |
+| phase | spice/phase.spice | vdd vss ib vmid in out fb p3 p2 p1 p0 |
+| driver | xschem/driver.sch (amp inside), drawn by layout/driver.tcl | vdd vss ib vmid in drv fb out |
 | resmira_core | spice/resmira.spice | vdd vss iin tia_out tia_fb ph_out ph_fb drv drv_fb out g5..g0 p3..p0 bias_tia ib_tia bias_ph ib_ph bias_drv ib_drv |
 | resmira | spice/resmira.spice | vdd vss iin out g5 g4 g3 g2 g1 g0 p3 p2 p1 p0 |
 
@@ -143,6 +147,14 @@ ring of dummies, and the bank's switches stand in a row below it. signoff/phase.
 holds the cell to DRC, LVS and phase_loop (its loop margin at bank codes 0, 7 and 15
 with a TIA-like source and the driver's input as load), and resmira.toml simulates its
 extraction. doc/design_notes.rst has the details.
+layout/amp.tcl draws the amplifier as its own cell, which the phase stage and the driver
+place. Its pair is one 16-finger ABBABAAB block with a dummy at each end, and its ports
+sit on pads at the cell's edge. layout/driver.tcl places it over one row of the driver's
+Rin and Rf units (eight res_high_po_5p73 units each, interdigitated ABBAABBA twice between
+two dummies at each end), with R_aa and C_aa beside the row. Every driver port is a pad
+at the cell's edge, and vdd and vss run as metal 3 rails along its top and bottom.
+signoff/driver.toml holds the drawn driver to DRC, LVS and one row of its own,
+driver_loop (the loop's phase margin with R_aa and 2 pF at out).
 
 ## Model
 
