@@ -442,13 +442,16 @@ def clip_lines(out, inn, reference, vdd, conductance):
 
 
 def input_range(bench):
-    """Least reference at which the TIA and the amplifier, each as a follower, still follow it."""
+    """Least reference at which the TIA and the amplifier, each as a follower, still follow it.
+
+    The amplifier is the driver's, as drawn: with in, drv and fb joined, both resistors
+    carry no current and the amplifier follows its vmid input."""
     body = "\n".join([
         "vsup vdd 0 {vdd}",
         "vref ref 0 dc 0",
         "xbias vdd 0 ib_tia ib_amp ib_spare bias",
         "xtia vdd 0 ib_tia ref tia_inn tia_out tia_out g5 g4 g3 g2 g1 g0 tia",
-        "xamp vdd 0 ib_amp ref amp_out amp_out amp",
+        "xdriver vdd 0 ib_amp ref amp_out amp_out amp_out amp_aa driver",
         ".control",
         f"dc vref 0 {bench.vdd / 2:g} 5m",
         "let tia_error = abs(v(tia_out) - v(ref))",
