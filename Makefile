@@ -31,9 +31,10 @@ build/xschem/resmira.spice: $(BLOCKS:%=build/xschem/%.spice) spice/resmira.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EXTRACTED := $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).spice)
+CORE := build/layout/resmira_core/resmira_core
 
 # Each block drawn by the kit's own PCells into build/layout/BLOCK, then extracted for simulation
-layout: $(EXTRACTED)
+layout: $(EXTRACTED) $(CORE).spice
 
 .SECONDEXPANSION:
 build/layout/%.mag: layout/$$(notdir $$*).tcl layout/draw.tcl
@@ -42,6 +43,10 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl layout/draw.tcl
 build/layout/phase/phase.mag build/layout/driver/driver.mag: layout/amp.tcl
 
 .PRECIOUS: build/layout/%.mag
+
+# The core reads each block's drawn cell and its ports' places
+$(CORE).mag: layout/core.tcl layout/draw.tcl $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).mag)
+	$(MAGIC) $<
 
 # One device a finger made every trim shot five times slower, so merge.py joins the
 # parallel fingers, keeping each node's junction area

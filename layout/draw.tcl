@@ -13,11 +13,15 @@ proc begin {cell} {
     snap internal
 }
 
+# The ports' places go to pins.tcl, which the core's script reads.
 proc finish {cell} {
     load $cell
     select top cell
     writeall force
     gds write $cell.gds
+    set handle [open pins.tcl w]
+    foreach key [lsort [array names ::pins $cell,*]] {puts $handle [list set pin($key) $::pins($key)]}
+    close $handle
 }
 
 # Geometry in um, on the 5 nm grid
@@ -61,6 +65,7 @@ proc tag {net layer x y} {
 proc port_tag {net layer x y index} {
     tag $net $layer $x $y
     port make $index
+    set ::pins([cellname list self],$net) [list $x $y $layer]
 }
 
 # Device placement
