@@ -120,9 +120,39 @@ plots: venv build/layout/tia/tia.mag
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# Two streams at once: the whole chain on every core, and the drawn blocks one after the
+# other on one core each (most of their time is KLayout's single-threaded DRC). Each run
+# goes to its own log with its time; the logs are then printed in turn, and any run that
+# exits non-zero fails the target.
+BLOCK_CONFIGS := $(filter-out signoff/resmira.toml,$(CONFIGS))
+RUNS := build/signoff-runs
+
 signoff: netlists layout model venv
 	@echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'
-	for config in $(CONFIGS); do signoff run $$config; done
+	@rm -rf $(RUNS)
+	@$(MAKE) --no-print-directory -j 2 $(RUNS)/resmira.done $(RUNS)/blocks.done
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); cat $(RUNS)/$$name.log $(RUNS)/$$name.time; echo; \
+		[ "$$(cat $(RUNS)/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
+
+# signoff run CONFIG CORES, into $(RUNS)/NAME.log, .time and .status
+define run_signoff
+	code=0; TIMEFORMAT="$$(basename $(1) .toml): %R s wall, %U + %S s CPU"; \
+		{ time signoff run -j $(2) $(1) > $(RUNS)/$$(basename $(1) .toml).log 2>&1; } \
+		2> $(RUNS)/$$(basename $(1) .toml).time || code=$$?; \
+		echo $$code > $(RUNS)/$$(basename $(1) .toml).status
+endef
+
+$(RUNS)/resmira.done:
+	@mkdir -p $(@D); echo "signoff run signoff/resmira.toml"
+	@$(call run_signoff,signoff/resmira.toml,$(JOBS))
+	@touch $@
+
+$(RUNS)/blocks.done:
+	@mkdir -p $(@D)
+	@for config in $(BLOCK_CONFIGS); do echo "signoff run $$config"; $(call run_signoff,$$config,1); done
+	@touch $@
 
 test: pytest signoff
 
