@@ -112,10 +112,10 @@ trim-stats: model venv $(FIT)/corners/done
 	$(PYTHON) model/records.py trim-stats -j 2
 
 # datasheet figures from a sign-off run's folder and the records in runs/
-plots: venv build/layout/tia/tia.mag
+plots: venv build/layout/resmira_core/resmira_core.mag
 	$(PYTHON) doc/plots.py --run $(PLOTS_RUN)
 	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE is not set: layout/plot.py needs a Python with KLayout" >&2; exit 1; }
-	$$PYTHON_EXE layout/plot.py doc/tia_layout.png
+	$$PYTHON_EXE layout/plot.py build/layout/resmira_core/resmira_core.gds doc/core_layout.png 700
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

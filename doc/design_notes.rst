@@ -714,6 +714,7 @@ extraction puts 32 fF between fb and vg and 33, 18 and 8 fF between fb and sw3, 
 sw1. Part of it is Magic counting the metal 4 over metal 3 overlap of each MIM unit, as in
 the TIA, and it is left in. The same count adds 18.6 pF between cin and in to Cin's
 399.4 pF of MIM, so the extracted high-pass corner sits about 4.5% lower than drawn.
+
 Amplifier and driver layout
 ---------------------------
 
