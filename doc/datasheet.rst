@@ -77,15 +77,62 @@ The trim pins carry no logic and must be tied to vdd or vss. The nominal codes, 
 give 1250 ohm and 5.71 degrees at the typical corner, are gain 28 and phase 6
 (benches/codes.spice).
 
+Pin map of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn macro is resmira_core, 960.9 x 877.0 um (0.843 mm2), with its LEF from
+``make layout`` (build/layout/resmira_core/resmira_core.lef) and the xschem symbol
+xschem/resmira.sym for resmira. resmira_core brings out each amplifier's output and its
+feedback return, and each bias output and the amplifier input that it feeds, as
+separate pins. The level above must join tia_out to tia_fb, ph_out to ph_fb, drv to
+drv_fb, bias_tia to ib_tia, bias_ph to ib_ph and bias_drv to ib_drv, as resmira does.
+Positions are the pins' centres in um from the core's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 12 54
+
+   * - Pins
+     - Layer
+     - Edge
+     - Position
+   * - vdd
+     - metal 5
+     - top
+     - rail 3 um wide along the whole top edge, y 874.0 to 877.0
+   * - vss
+     - metal 5
+     - bottom
+     - rail 3 um wide along the whole bottom edge, y 0 to 3.0
+   * - iin, ib_tia, tia_out, tia_fb
+     - metal 2
+     - left
+     - y 265.1, 270.7, 281.1, 197.6
+   * - g5, g4, g3, g2, g1, g0
+     - metal 4
+     - bottom
+     - x 117.4, 119.2, 140.0, 156.0, 166.9, 174.2
+   * - p0, p1, p2, p3, ph_fb, ph_out, ib_ph, ib_drv
+     - metal 3
+     - top
+     - x 600, 602, 604, 606, 608, 610, 612, 614
+   * - out, drv, drv_fb
+     - metal 3, metal 3, metal 2
+     - right
+     - y 687.0, 718.2, 726.5
+   * - bias_tia, bias_ph, bias_drv
+     - metal 3
+     - right
+     - y 830.4, 833.6, 836.8
+
 Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run of ``signoff run
-signoff/resmira.toml`` by ``make test`` at commit 8aa3dcc, which ended SIGNOFF PASS
-with every binding row met. In every row the TIA is its extracted layout (Magic,
-C only, fingers merged by layout/merge.py) and the other blocks are their xschem
-schematics with estimated wire loads. The sign-off tool's own table calls such a mixed
-run "on the schematic". The bench that makes each row is named in parentheses.
+signoff/resmira.toml`` at commit c424e36, which ended SIGNOFF PASS with every binding
+row met. In every row the five blocks (bias, vmid, TIA, phase stage and driver) are
+their extracted layouts (Magic, C only, fingers merged by layout/merge.py), joined by the
+hand SPICE top level. The bench that makes each row is named in parentheses.
 
 Min and Max are the least and greatest figure over every corner, condition, code and
 mismatch sample that the row covers. Typ is the figure at tt. Where a row has several
@@ -110,38 +157,38 @@ temperature.
    * - gain
      - Transimpedance at 100 kHz after trim, 25 C, 1.62 V and 1.98 V (trim)
      - 1243.75 to 1256.25
-     - 1248.3
+     - 1248.6
      - 1250.8 and 1251.8
      - 1251.8
      - ohm
-     - extracted TIA
+     - extracted
      - met
    * - phase
      - Lag behind inversion at 100 kHz after trim (trim)
      - 5.41 to 6.01
-     - 5.680
-     - 5.765
-     - 5.849
+     - 5.557
+     - 5.782
+     - 5.782
      - deg
-     - extracted TIA
+     - extracted
      - met
    * - flatness
      - Largest gain deviation from 20 kHz to 200 kHz against 100 kHz, after trim (trim)
      - at most 0.5
-     - 0.120
-     - 0.133
-     - 0.162
+     - 0.118
+     - 0.129
+     - 0.152
      - dB
-     - extracted TIA
+     - extracted
      - met
    * - noise
      - Output noise from .noise, integrated from 20 kHz to 1 MHz (noise)
      - at most 180
      - 127.3
-     - 132.8
-     - 137.0
+     - 132.6
+     - 136.6
      - uV rms
-     - extracted TIA
+     - extracted
      - met
    * - thd
      - 0.5 V peak at the output, 100 kHz, 1.62 V (thd)
@@ -150,7 +197,7 @@ temperature.
      - -79.5
      - -72.6
      - dBc
-     - extracted TIA
+     - extracted
      - met
    * - trim_coverage
      - Spare codes each way after trim, ss_cold at 1.62 V, -40 C and 105 C, 30
@@ -160,26 +207,26 @@ temperature.
      - not run at tt
      - 2
      - codes
-     - extracted TIA
+     - extracted
      - met
    * - supply
      - Supply current with a full-scale 100 kHz input, tt only (supply)
      - at most 3.6
      - 
-     - 2.28
+     - 2.27
      - 
      - mA
-     - extracted TIA
+     - extracted
      - met
    * - model_agreement
      - Model against transistors, gain at 100 kHz through the bench coil, nominal
        codes (model)
      - -0.5 to 0.5
-     - 0.0000
-     - +0.0006
-     - +0.0012
+     - -0.0007
+     - -0.0003
+     - -0.0001
      - \%
-     - model against extracted TIA
+     - model against extracted blocks
      - met
    * - drift (stretch)
      - Gain change from a 25 C trim to -40 C and 105 C (drift)
@@ -188,25 +235,25 @@ temperature.
      - -2.70 and +4.45
      - +4.46
      - \%
-     - extracted TIA
+     - extracted
      - missed
    * - psrr (stretch)
      - Supply rejection at 100 kHz, nominal codes (psrr)
      - at least 40
-     - 46.4
-     - 48.9
+     - 47.0
      - 49.6
+     - 50.4
      - dB
-     - extracted TIA
+     - extracted
      - met
    * - offset (stretch)
      - Output offset before trim, mean and 3 sigma of 30 mismatch samples at tt (offset)
      - none
-     - -9.35
-     - -0.41
-     - +8.52
+     - -7.65
+     - -0.58
+     - +6.49
      - mV
-     - extracted TIA
+     - extracted
      - measured
    * - function_typical
      - Transimpedance at 100 kHz and full scale, nominal codes, whole circuit in
@@ -216,88 +263,88 @@ temperature.
      - 1252.4
      - 
      - ohm
-     - extracted TIA
+     - extracted
      - met
    * - function
      - The same at every corner (chain)
      - 1050 to 1450
-     - 1140.1
+     - 1140.0
      - 1252.4
-     - 1350.9
+     - 1351.3
      - ohm
-     - extracted TIA
+     - extracted
      - met
    * - tia_stability
      - TIA phase margin with the bench coil, gain codes 0, 34 and 63 (stability)
      - at least 45
-     - 61.1
-     - 62.8 to 66.4
-     - 66.4
+     - 60.8
+     - 62.6 to 66.2
+     - 66.2
      - deg
-     - extracted TIA
+     - extracted
      - met
    * - phase_stability
      - Phase stage phase margin, phase codes 0, 7 and 15 (stability)
      - at least 45
-     - 75.1
-     - 77.0 to 79.5
-     - 79.7
+     - 75.3
+     - 77.1 to 80.2
+     - 80.3
      - deg
-     - extracted TIA
+     - extracted
      - met
    * - driver_stability
      - Driver phase margin with the anti-alias pole and 2 pF (stability)
      - at least 45
-     - 52.8
-     - 54.6
-     - 56.8
+     - 51.5
+     - 53.5
+     - 55.7
      - deg
-     - extracted TIA
+     - extracted
      - met
    * - startup
      - Bias settling within 1% after a 10 us supply ramp from 0 V (startup)
      - at most 50
-     - 8.0
-     - 9.28
-     - 10.96
+     - 8.2
+     - 9.5
+     - 11.16
      - us
-     - extracted TIA
+     - extracted
      - met
    * - ladder_dnl
      - Largest gain-step error of the trim ladder, 30 mismatch samples at tt (ladder)
      - at most 0.5
-     - 0.027
-     - 0.100
-     - 0.287
+     - 0.014
+     - 0.085
+     - 0.240
      - LSB
-     - extracted TIA
+     - extracted
      - met
    * - trim_spare_25c
      - Spare codes each way after trim at 25 C, 1.62 V and 1.98 V, every corner, the
        project's own row (trim)
      - at least 1
-     - 1
+     - 2
      - 6
      - 6
      - codes
-     - extracted TIA
+     - extracted
      - met
    * - trim_spare_fast
      - Spare codes each way after trim, ff_hot at 25 C and 1.62 V, 30 mismatch
        samples, the project's own row (trim)
      - at least 1
-     - 1
-     - not run at tt
      - 2
+     - not run at tt
+     - 3
      - codes
-     - extracted TIA
+     - extracted
      - met
    * - source_stability
      - TIA loop margin with the input open and coils of 0, 22, 100 and 330 pF,
        gain codes 0, 34 and 63, the project's own row (source)
      - at least 45
      - 50.5
-     - 57.5
+     - 57.4
      - 61.8
      - deg
      - extracted TIA alone
@@ -339,8 +386,8 @@ C_in keeps it near the bench coil's with the input open, and Cf keeps a 330 pF c
 crossing above the Cf zero. The table gives the phase margin of the TIA alone (Tian
 probe at its out and fb join, extracted TIA, worst of gain codes 0, 34 and 63) with the
 bench coil's self-capacitance changed. The rows to 330 pF are the source bench of the
-make test run at 8aa3dcc (row source_stability); 470 pF and 1 nF are from ``make
-sources`` at e5ad854 (runs/sources_e5ad854.md) and are not held to a limit.
+run at c424e36 (row source_stability); 470 pF and 1 nF are from ``make sources`` at
+e5ad854 (runs/sources_e5ad854.md), with the same TIA, and are not held to a limit.
 
 .. list-table::
    :header-rows: 1
@@ -350,23 +397,23 @@ sources`` at e5ad854 (runs/sources_e5ad854.md) and are not held to a limit.
      - ss_cold (deg)
      - ff_hot (deg)
    * - Input open
-     - 60.5
-     - 65.0
+     - 60.4
+     - 64.9
      - 52.5
    * - Coil, 0 pF
-     - 60.4
+     - 60.3
      - 64.9
      - 52.4
    * - Coil, 22 pF
-     - 62.2
-     - 65.8
+     - 62.1
+     - 65.7
      - 55.1
    * - Coil, 100 pF (bench coil)
-     - 63.1
+     - 63.0
      - 66.0
-     - 57.1
+     - 57.0
    * - Coil, 330 pF
-     - 57.5
+     - 57.4
      - 61.8
      - 50.5
    * - Coil, 470 pF
@@ -387,9 +434,9 @@ Supply rejection by block
 
 The psrr row ripples vdd at 100 kHz and reads the output. The diagnosis bench
 psrr_split feeds every block from its own supply and ripples one at a time, at the
-nominal codes (``signoff sim signoff/resmira.toml psrr_split`` at e5ad854; the last line is
-the psrr row of the make test run at 8aa3dcc). A block's figure is the output ripple that its supply
-alone causes.
+nominal codes (``signoff sim signoff/resmira.toml psrr_split`` at 0d661fc, every block
+extracted; the last line is the psrr row of the run at c424e36). A block's figure is the
+output ripple that its supply alone causes.
 
 .. list-table::
    :header-rows: 1
@@ -399,49 +446,52 @@ alone causes.
      - ss_cold (dB)
      - ff_hot (dB)
    * - TIA
-     - 48.1
-     - 45.7
-     - 48.8
+     - 48.4
+     - 45.9
+     - 49.1
    * - phase stage
-     - 59.2
-     - 56.9
-     - 55.4
+     - 59.0
+     - 56.8
+     - 55.3
    * - driver
      - 59.2
      - 56.9
      - 55.4
    * - bias
-     - 66.7
-     - 64.6
-     - 68.4
+     - 63.0
+     - 61.0
+     - 64.7
    * - vmid
-     - 84.3
-     - 81.9
-     - 88.8
+     - 88.7
+     - 84.8
+     - 97.2
    * - whole supply (row psrr)
-     - 48.9
-     - 46.4
      - 49.6
+     - 47.0
+     - 50.4
 
-The TIA sets the whole figure. At 100 kHz 10 mV of ripple on vdd gives about 50 uV at
-the output at ss_cold. The first cut read 20 dB; the design notes give each step.
+The TIA sets the whole figure. At 100 kHz 10 mV of ripple on vdd gives about 45 uV at
+the output at ss_cold. The first cut read 20 dB; the design notes give each step. The
+drawn bias lost about 3.7 dB against its schematic, all of it capacitance on its pc
+line, and still leaves 9 dB to its 52 dB share.
 
 Typical performance
 -------------------
 
 The figures below are drawn by doc/plots.py (``make plots``), which reads the files
-that the benches leave in a sign-off run's folder and the records in runs/. All of
-them are from the extracted TIA with the other blocks as schematics. The layout picture
+that the benches leave in a sign-off run's folder and the records in runs/. The curves
+from the sign-off run (c424e36) have all five blocks extracted; the records in runs/
+(e5ad854) have the TIA extracted and the other blocks as schematics. The layout picture
 is drawn by layout/plot.py.
 
 .. figure:: transimpedance.png
 
    Transimpedance with the bench coil at each corner's own supply and temperature, at
-   the nominal codes and after trim. From the trim bench's sweeps in the make test
-   run at 8aa3dcc.
+   the nominal codes and after trim. From the trim bench's sweeps in the run at
+   c424e36.
 
-After trim the three corners lie within 0.4% of each other at 100 kHz and fall by 3 dB
-between 0.89 and 1.13 MHz. Before trim ss_cold is 8% above 1250 ohm and ff_hot 9% below,
+After trim the three corners lie within 0.5% of each other at 100 kHz and fall by 3 dB
+between 0.91 and 1.13 MHz. Before trim ss_cold is 8% above 1250 ohm and ff_hot 9% below,
 which is the spread that the gain ladder takes out.
 
 .. figure:: phase_lag.png
@@ -452,7 +502,7 @@ which is the spread that the gain ladder takes out.
 .. figure:: noise_density.png
 
    Output noise density with the bench coil at the nominal codes, from the noise bench
-   in the make test run at 8aa3dcc. The integrals are those of the noise row.
+   in the run at c424e36. The integrals are those of the noise row.
 
 The density falls with frequency because the TIA's noise gain is about Rf over the
 coil's reactance (about 200 at 20 kHz and 40 at 100 kHz).
@@ -468,13 +518,13 @@ THD stays below -72 dBc up to full scale and reaches -64.2 dBc at 0.6 V peak (ff
 
 .. figure:: trim_codes.png
 
-   Trimmed gain and phase codes of every trim in the make test run at 8aa3dcc, the 30
+   Trimmed gain and phase codes of every trim in the run at c424e36, the 30
    mismatch samples at ss_cold (1.62 V, -40 C and 105 C) and at ff_hot (1.62 V, 25 C)
    among them. The axes span the full code ranges.
 
 The gain codes run from 2 (ff_hot, 25 C) to 62 (ss_cold, 105 C) and the phase codes
-from 1 (ss_cold, 25 C and 105 C) to 14 (ff_hot, 25 C), so every trimmed point keeps a
-spare code each way.
+from 1 (ss_cold, 105 C) to 13 (ff_hot, 25 C), so every trimmed point keeps a spare code
+each way.
 
 Trim
 ----
@@ -535,8 +585,8 @@ The trim record is JSON, one per part:
    * - notes
      - Saturated codes, with the solved and set values
 
-As an example, the sign-off run's trim at tt (8aa3dcc) measured 1252.4 ohm and 5.765
-degrees at the nominal codes, solved 28.39 and 5.88, and kept gain code 28 with phase
+As an example, the sign-off run's trim at tt (c424e36) measured 1252.4 ohm and 5.782
+degrees at the nominal codes, solved 28.40 and 5.85, and kept gain code 28 with phase
 code 6 (six spare codes). ``make trim`` trims one simulated part at
 the typical corner from the schematics and prints its record.
 
@@ -545,8 +595,10 @@ Start-up and power-up
 
 The startup row ramps the supply from 0 V in 10 us and waits until every bias current
 stays within 1% of its final value. Counted from the start of the ramp, the bias has
-settled after 8.0 us at ff_hot, 9.28 us at tt and 10.96 us at ss_cold, against at most
-50 us (make test at 8aa3dcc).
+settled after 8.2 us at ff_hot, 9.5 us at tt and 11.16 us at ss_cold, against at most
+50 us (run at c424e36, every block extracted). The drawn bias alone, into diode loads
+like the amplifiers' (bias.toml), settles in 8.18, 9.46 and 11.12 us, and vmid_tia comes
+within 1% of its final value 26.4, 31.9 and 37.8 ms after the ramp (vmid.toml).
 
 The signal path takes far longer than the bias. vmid_tia rises with its 6 ms filter,
 and until the 47 uF blocking capacitor has charged to it through the ladder, the TIA
@@ -590,8 +642,8 @@ source bench.
 As an example, take a coil of 100 uH and 3 ohm with the same 1000 turns. Its corner is
 4.77 kHz and its lead at 100 kHz is 2.73 degrees, 0.91 degrees more than the bench
 coil. The phase bank must add that as lag, about two of its steps. With the bench coil
-the fast corner at 25 C already trims to phase code 13 (14 for some mismatch samples),
-so this coil would push that end to code 15 with no spare code, and C0 would have to be
+the fast corner at 25 C already trims to phase code 13 (12 to 13 over its mismatch
+samples), so this coil would push that end to code 15 with no spare code, and C0 would have to be
 re-centred first. A
 different turns ratio scales H by 1000 over the turns, and the gain ladder's reach of
 about 1.39 is spent on the process corners, so it can't absorb one. To check a coil,
@@ -610,7 +662,8 @@ capacitance per bit, and the TIA's input noise (white and flicker), vmid_tia and
 phase stage's resistors carry noise sized from .noise. The model bench (model/fit.py)
 takes every parameter from block simulations at the corner, writes them as a model
 card, and then runs the model and the transistors side by side. The figures below are
-from the make test run at 8aa3dcc, with the TIA extracted.
+from the run at c424e36, with every block extracted; the bank's table comes from the
+drawn phase stage.
 
 .. list-table::
    :header-rows: 1
@@ -621,43 +674,47 @@ from the make test run at 8aa3dcc, with the TIA extracted.
      - ff_hot
    * - Transistors, gain at 100 kHz (ohm)
      - 1252.4
-     - 1350.6
-     - 1140.2
+     - 1351.0
+     - 1140.1
    * - Model, gain at 100 kHz (ohm)
      - 1252.4
-     - 1350.6
-     - 1140.2
+     - 1351.0
+     - 1140.1
    * - gain_error_pct (row model_agreement)
-     - +0.0006
-     - +0.0012
-     - 0.0000
+     - -0.0003
+     - -0.0007
+     - -0.0001
    * - Lag, model less transistors (deg)
-     - -0.0009
-     - -0.0013
-     - 0.0000
+     - -0.0017
+     - -0.0030
+     - -0.0008
    * - Output noise 20 kHz to 1 MHz, transistors and model (uV)
-     - 133.3, 131.1
-     - 127.5, 125.5
-     - 137.8, 135.5
+     - 133.1, 129.8
+     - 127.5, 124.5
+     - 137.4, 133.7
    * - Recovery after a 5x overload, transistors and model (us)
      - 56.7, 57.5
      - 56.6, 58.0
      - 55.8, 57.3
 
-The model's noise is 1.5% low because the driver's amplifier and the bias cell have no
-noise source in it.
+The model's noise is 2.3 to 2.7% low. The driver's amplifier and the bias cell have no
+noise source in it; the gap was 1.5% before the other blocks were drawn, and how the
+drawn blocks share the rest has not been measured.
 
 The overload check sends three cycles of 100 kHz at five times full scale through the
 bench coil. Both TIAs clip, the blocking capacitor charges while the virtual ground is
 lost, and the output comes back to rest over the next 56 us or so. That is the same
-mechanism that sets the power-up time, and the model follows it within 1.5 us.
+mechanism that sets the power-up time, and the model follows it within 1.6 us.
 
 Long records
 ------------
 
 Records too long for a sign-off run come from the model, each from its own make target
 (``make pwm``, ``make powerup``, ``make trim-stats``), which leaves a CSV, a PNG and a
-short table under runs/ named by the commit it ran at. Power-up is above.
+short table under runs/ named by the commit it ran at. Power-up is above. The records
+were made at e5ad854, with the model fitted to the extracted TIA and the other blocks
+as schematics, before C0 was re-centred for the drawn phase stage, and have not been
+made again since.
 
 PWM spectrum
 ~~~~~~~~~~~~
@@ -707,37 +764,76 @@ Known limits
 
 Gain drift is a stretch row and is missed. After a trim at 25 C the gain moves by
 -2.70% at -40 C and +4.45% at 105 C at tt, against 2%, and the other corners are within
-0.1 points of these (make test at 8aa3dcc). Every resistor that sets the gain is one
+0.1 points of these (run at c424e36). Every resistor that sets the gain is one
 res_high_po film, so the gain follows that film's temperature coefficient. A system that
 needs the gain within 2% over temperature must correct it from a temperature reading of
 its own.
 
 At the slow end the phase bank's step is about 0.6 degrees, the whole width of the phase
-window, so a part there trims into the window but not to its middle. In the make test
-run ss_cold at 25 C lands on phase code 1 at 5.456 and 5.483 degrees (1.98 and 1.62 V),
-0.05 degrees inside the window.
+window, so a part there trims into the window but not always to its middle. In the run
+at c424e36 ss_cold at 25 C lands on phase code 2 at 5.828 and 5.799 degrees (1.62 and
+1.98 V), and ss_cold at 105 C on code 1 over its 30 samples.
 
 One crossed corner runs out of trim range. At ss with resistors and capacitors low,
 1.62 V, the 25 C trims end on gain code 0, so trim_spare_25c reads 0, and at -40 C the
 gain can't be trimmed (1217.6 ohm at code 0). The ladder's reach and the 4-bit
 bank's span are short of what the crossed corners need with a spare code each way. This
-was found by ``make crossed`` at e5ad854 (runs/crossed.md) and is listed in
-signoff/pending.
+was found by ``make crossed`` at e5ad854 (runs/crossed.md), before the other blocks were
+drawn, and is listed in signoff/pending.
 
-The output offset is not trimmed. Before trim it is -0.41 mV on average with a 3 sigma
-spread of 8.9 mV over 30 mismatch samples at tt.
+The output offset is not trimmed. Before trim it is -0.58 mV on average with a 3 sigma
+spread of 7.1 mV over 30 mismatch samples at tt.
 
 Layout
 ------
 
-.. figure:: tia_layout.png
+.. figure:: core_layout.png
 
-   The TIA cell (OTA, gain ladder, Cf and C_in), 549.4 x 327.5 um, drawn by
-   layout/plot.py from build/layout/tia/tia.gds.
+   resmira_core, 960.9 x 877.0 um, drawn by layout/plot.py from
+   build/layout/resmira_core/resmira_core.gds. Left, from the bottom: the TIA and the
+   phase stage. Right, from the bottom: vmid, the driver and the bias.
 
-layout/tia.tcl draws the TIA from the kit's own PCells in Magic. The input pair is four
-16-finger blocks in an ABBABAAB pattern with dummies, the 68 ladder units stand in one
-mirrored row with two dummies at each end, and Cf is a 5 x 4 MIM array away from the
-pair. C_in is a 7 x 6 array of stacked units, cap_mim_m3_2 over cap_mim_m3_1, with inn
-on the metal 4 between vss plates and vss returned to the TIA's own rail. The other
-blocks are not drawn yet and are simulated as schematics.
+Each block is drawn by its own Magic script from the kit's PCells, and layout/core.tcl
+places the five cells and joins them with straight named wires over a supply grid of
+metal 4 trunks in the channels and metal 5 rails along the bottom (vss) and top (vdd)
+edges. vmid_tia and inn stay 10 um or more from tia_out's wire, and drv leaves at the far
+right edge. The macro's LEF comes from Magic (``make layout`` writes
+build/layout/resmira_core/resmira_core.lef), and signoff/core.toml holds the core to DRC
+in both decks, LVS of the whole core (331 devices, 26 ports), the LEF check and
+function_typical on the whole extraction (1252.4 ohm at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (mm2)
+     - Own row on its extraction, worst corner
+   * - TIA
+     - 551.6 x 327.5
+     - 0.181
+     - tia_loop 57.0 degrees (ff_hot)
+   * - phase stage
+     - 549.7 x 440.8
+     - 0.242
+     - phase_loop 74.7 degrees (ff_hot)
+   * - vmid
+     - 316.3 x 638.6
+     - 0.202
+     - vmid_settle 37.8 ms (ss_cold)
+   * - driver
+     - 222.6 x 117.3
+     - 0.026
+     - driver_loop 50.4 degrees (ss_cold)
+   * - bias
+     - 264.6 x 65.1
+     - 0.017
+     - bias_startup 11.1 us (ss_cold)
+   * - resmira_core
+     - 960.9 x 877.0
+     - 0.843
+     - function_typical 1252.4 ohm (tt)
+
+The MIM arrays set the area. Their plates alone cover 0.27 mm2 of the core (0.11 mm2
+in vmid, 0.10 in the phase stage and 0.05 in the TIA), and with their spacing they fill
+most of those three blocks, which cover 0.67 mm2 of the core's 0.84.

@@ -715,6 +715,75 @@ sw1. Part of it is Magic counting the metal 4 over metal 3 overlap of each MIM u
 the TIA, and it is left in. The same count adds 18.6 pF between cin and in to Cin's
 399.4 pF of MIM, so the extracted high-pass corner sits about 4.5% lower than drawn.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 28
+
+   * - Attempt
+     - Missed
+     - Cause
+     - Fix
+   * - Switches wired as the TIA's rows, gate on top, the pfet rings' metal 1 on top
+     - Magic DRC: met1.2 (gate bar against the ring), met3.2 (drops on neighbouring
+       stripes), met1.6 (the pfets' lower gate contacts)
+     - At L = 0.35 um the stripes are 0.64 um apart, too close for two metal 3 drops,
+       and a lone gate contact's metal 1 is 0.07 um2; the ring's top metal sits next to
+       the gate bar
+     - The pfet rings tied from their right side, drains dropped from stripe 3, a bar
+       over the lower gate contacts, and the 1 um nfet's drain drop lifted 0.9 um
+   * - Port wires drawn to the cell's edge
+     - Ports at the bounding-box edge: the pads sat 0.3 um inside it
+     - A wire's half width runs past its end point and set the edge
+     - Wires stop inside their pads
+   * - C0 of eight 5.19 um units (7.74 bank units), extracted stage in resmira.toml
+     - trim_spare_25c at ss_cold, 105 C, 1.62 V: 0 codes (phase code 0, solved 0.22);
+       ff_hot at 25 C, 1.62 V solved 11.48, tt 4.76
+     - The drawn stage adds fixed capacitance between fb and vg that does not follow
+       the MIM corner, and the amp lost its wire loads in the same branch; every phase
+       code moved down, 0.7 at the slow end and 1.9 at the fast end
+     - C0 of eight 4.78 um units (6.60 bank units)
+
+With C0 of eight 4.78 um units the trims on the extracted stage (``signoff sim
+signoff/resmira.toml trim --samples 0``, the slow corner at 105 C and the fast corner at
+25 C, both at 1.62 V) give:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - Phase code solved
+     - Code
+     - Lag after trim (deg)
+     - Gain code
+   * - ss_cold, 105 C, 1.62 V
+     - 1.33
+     - 1
+     - 5.523
+     - 61
+   * - ff_hot, 25 C, 1.62 V
+     - 12.62
+     - 13
+     - 5.874
+     - 3
+   * - tt, 27 C, 1.8 V
+     - 5.89
+     - 6
+     - 5.765
+     - 28
+
+Both ends keep a spare code each way, with 0.4 codes more room at the slow end and 0.8
+at the fast end than the 0.9 and 13.4 of the schematic stage. The 30-sample sets were
+not rerun. The nominal phase code stays 6.
+
+Two planted faults cover the drawn stage. In signoff/phase.toml one bank unit's bottom
+plate joins the wrong bit, which LVS refuses. The bank's units at half area, the fault
+that resmira.toml's phase row catches, is now the same slip in capbank.sch and
+layout/phase.tcl, so LVS still matches and the extracted stage carries it. On a patched
+copy (``signoff sim signoff/resmira.toml trim --corner ff_hot --samples 0`` at 135969d)
+every ff_hot point saturates at phase code 15: 4.35 degrees at 105 C and 1.98 V, 4.06 and
+4.04 at 25 C.
+
 Amplifier and driver layout
 ---------------------------
 
@@ -850,66 +919,6 @@ before. The phase row's worst moved from 5.849 to 5.874 degrees (ss_cold).
      - Missed
      - Cause
      - Fix
-   * - Switches wired as the TIA's rows, gate on top, the pfet rings' metal 1 on top
-     - Magic DRC: met1.2 (gate bar against the ring), met3.2 (drops on neighbouring
-       stripes), met1.6 (the pfets' lower gate contacts)
-     - At L = 0.35 um the stripes are 0.64 um apart, too close for two metal 3 drops,
-       and a lone gate contact's metal 1 is 0.07 um2; the ring's top metal sits next to
-       the gate bar
-     - The pfet rings tied from their right side, drains dropped from stripe 3, a bar
-       over the lower gate contacts, and the 1 um nfet's drain drop lifted 0.9 um
-   * - Port wires drawn to the cell's edge
-     - Ports at the bounding-box edge: the pads sat 0.3 um inside it
-     - A wire's half width runs past its end point and set the edge
-     - Wires stop inside their pads
-   * - C0 of eight 5.19 um units (7.74 bank units), extracted stage in resmira.toml
-     - trim_spare_25c at ss_cold, 105 C, 1.62 V: 0 codes (phase code 0, solved 0.22);
-       ff_hot at 25 C, 1.62 V solved 11.48, tt 4.76
-     - The drawn stage adds fixed capacitance between fb and vg that does not follow
-       the MIM corner, and the amp lost its wire loads in the same branch; every phase
-       code moved down, 0.7 at the slow end and 1.9 at the fast end
-     - C0 of eight 4.78 um units (6.60 bank units)
-
-With C0 of eight 4.78 um units the trims on the extracted stage (``signoff sim
-signoff/resmira.toml trim --samples 0``, the slow corner at 105 C and the fast corner at
-25 C, both at 1.62 V) give:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Point
-     - Phase code solved
-     - Code
-     - Lag after trim (deg)
-     - Gain code
-   * - ss_cold, 105 C, 1.62 V
-     - 1.33
-     - 1
-     - 5.523
-     - 61
-   * - ff_hot, 25 C, 1.62 V
-     - 12.62
-     - 13
-     - 5.874
-     - 3
-   * - tt, 27 C, 1.8 V
-     - 5.89
-     - 6
-     - 5.765
-     - 28
-
-Both ends keep a spare code each way, with 0.4 codes more room at the slow end and 0.8
-at the fast end than the 0.9 and 13.4 of the schematic stage. The 30-sample sets were
-not rerun. The nominal phase code stays 6.
-
-Two planted faults cover the drawn stage. In signoff/phase.toml one bank unit's bottom
-plate joins the wrong bit, which LVS refuses. The bank's units at half area, the fault
-that resmira.toml's phase row catches, is now the same slip in capbank.sch and
-layout/phase.tcl, so LVS still matches and the extracted stage carries it. On a patched
-copy (``signoff sim signoff/resmira.toml trim --corner ff_hot --samples 0`` at 135969d)
-every ff_hot point saturates at phase code 15: 4.35 degrees at 105 C and 1.98 V, 4.06 and
-4.04 at 25 C.
    * - Amp rows wired as the TIA's, with MDN2, MFN, MDP2 and MFP at L = 0.35 um
      - DRC in driver.toml: met1.6 (least metal 1 area), 8 in KLayout's deck and 24 in
        Magic's rules
@@ -919,6 +928,83 @@ every ff_hot point saturates at phase code 15: 4.35 degrees at 105 C and 1.98 V,
      - wire_mos joins the far gate contacts too below L = 0.5, and jogs one drop of
        such a device along its strap, since its stripes are too close for two metal 3
        drops
+
+Core assembly
+-------------
+
+layout/core.tcl places the five drawn cells by their bounding boxes, the TIA and the
+phase stage in a left column and vmid, the driver and the bias in a right one, and joins
+them in three channels with straight named wires: metal 2 across, metal 3 along the
+channels, metal 4 supply trunks down each channel and metal 5 rails along the bottom
+(vss) and top (vdd) edges. Each block's script records where port_tag put its ports
+(build/layout/BLOCK/pins.tcl, written by draw.tcl's finish), and the core's script reads
+those files, so it holds the floorplan and the wiring but no block coordinates. The TIA
+had its ports inside the cell, so its script now brings the supplies, ib, vmid_tia,
+inn, out and fb to its left edge on their own rails and tracks, and the gain pins to its
+bottom edge on metal 4, where no other metal 4 runs; tia_loop moved from 57.1 to 57.0
+degrees.
+
+``signoff run signoff/core.toml`` at c424e36 ended SIGNOFF PASS in 371 s wall and 526 s
+of CPU, 369 s of it KLayout's single-threaded DRC: DRC clean in both decks, LVS of the
+whole core matched (331 devices, 26 ports), the LEF check passed, and function_typical on
+the whole extraction reads 1252.4 ohm at tt, the same as the chain on the five block
+extractions. Extracted, the core carries 58.9 pF of wiring and plate overlap against
+57.9 pF for its blocks alone, so the wiring between them adds about 1.0 pF. The hand
+SPICE core's wire-load estimates (120 fF on tia_out, ph_out, drv and vmid) went, because
+the core's schematic must hold no ideal element for LVS.
+
+The core is 0.843 mm2 against the 0.5 to 0.6 mm2 that the plan estimated. vmid came out
+at its estimate (0.202 mm2), but the phase stage takes 0.242 mm2 where the estimate
+counted its Cin alone (0.1 mm2), the channels take 0.17 mm2, and the right column stands
+47 um taller than the left. No limit holds the area. The phase stage leaves about 0.04 mm2 empty above its amp, the
+first place to look if the core must shrink.
+
+CI time
+-------
+
+The clean-clone .ci/run at 0065036 took 215 CPU-minutes, over the budget of 180, and
+most of it went into trim shots, each a 72 us transient at a fixed 10 ns maximum step.
+Capping the step at 50 ns (the tstep and the output grid stay 10 ns) gave the same
+figures for a third to a quarter of the CPU. Shots at the nominal codes, TIA extracted
+and the other blocks as schematics, run alone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - CPU at 10 ns (s)
+     - CPU at 50 ns (s)
+     - 100 kHz gain, 10 and 50 ns (ohm)
+     - 100 kHz lag, 10 and 50 ns (deg)
+   * - tt
+     - 12.9
+     - 5.5
+     - 1252.3801, 1252.3792
+     - 5.7648, 5.7657
+   * - ss_cold
+     - 15.7
+     - 3.8
+     - 1350.8057, 1350.8041
+     - 8.1289, 8.1300
+   * - ff_hot
+     - 12.3
+     - 4.6
+     - 1140.1596, 1140.1594
+     - 3.5980, 3.5988
+
+A 100 ns cap moved the gain at tt by 0.02% and was not taken. The 400 kHz tone moved by
+up to 0.02% and 0.04 degrees at 50 ns; the procedure solves from 100 kHz alone. The chain
+bench's transient took the same cap, with the same transimpedance to 0.1 ohm at ff_hot.
+
+With all five blocks extracted a shot costs more: 9.2, 8.3, 7.0 and 7.5 s of CPU for
+shots of the c424e36 run at tt, ss_cold at 105 C, ff_hot at 25 C and ss_cold at -40 C,
+rerun alone. That run of signoff/resmira.toml took 1108 s wall and 7387 s of CPU (123
+CPU-minutes) on 8 cores, with 531 trim shots among its benches. The block
+configurations took 526 s of CPU (core), 239 (phase), 221 (tia), 192 (vmid), 33 (bias)
+and 31 (driver), each on one core (0d661fc). make signoff runs resmira.toml on every core
+and beside it the other configurations one after the other on one core each, since most
+of their time is single-threaded DRC.
 
 Crossed corners
 ---------------

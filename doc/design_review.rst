@@ -265,9 +265,12 @@ schematics) unless it names another run.
      - serious
      - A patch of xschem/vmid.sch or capbank.sch reaches no simulated netlist once those
        cells have layout keys
-     - Each circuit fault is the same slip in the schematic and the layout script
-     - For the next stage, when vmid and the phase stage are drawn; both faults are
-       caught today (noise, phase)
+     - Each circuit fault is the same slip in the schematic and the layout script,
+       built with make netlists layout; the model bench reads the bank from the drawn
+       phase stage
+     - faults check of signoff/resmira.toml with every block drawn (c424e36): the vmid
+       caps by the noise row, the bank at half area by the phase row; a third, layout
+       fault in signoff/phase.toml (a bank unit on the wrong bit) caught by LVS
    * - 24
      - 40 dB of supply rejection can't come from the TIA alone
      - serious
@@ -285,7 +288,9 @@ schematics) unless it names another run.
        configurations
      - A budget for each addition, recorded-only cases in make targets
      - source_stability costs about 3 s a corner and trim_spare_fast about 3 minutes on
-       8 cores; the block configurations come with the next stage
+       8 cores. Trim shots capped at a 50 ns step (a third to a quarter of the CPU);
+       resmira.toml with five extractions 123 CPU-minutes, the six block and core
+       configurations 21 CPU-minutes together (design notes, CI time)
    * - 26
      - The gain reach budget used wrong factors
      - minor
@@ -303,7 +308,8 @@ schematics) unless it names another run.
      - minor
      - R x C^2 is 0.92e-12 at ff_hot against the 1.2e-12 budget
      - vmid.toml holds vmid_tia's settling after the supply ramp
-     - For the next stage, when vmid is drawn
+     - vmid_settle: vmid_tia within 1% after 37.8 ms at worst (ss_cold), against at
+       most 50 ms
 
 Crossed corners (``make crossed``, runs/crossed.md) go past the locked ones, and their
 results are kept in doc/design_notes.rst.
