@@ -42,8 +42,8 @@ def main():
     args = parser.parse_args()
 
     report = ["Crossed corners", "===============", "",
-              f"Made by ``make crossed`` (benches/crossed.py) at {commit()}, with the TIA",
-              "extracted as signoff/resmira.toml lists it and the other blocks as schematics.",
+              f"Made by ``make crossed`` (benches/crossed.py) at {commit()}, with every block",
+              "extracted as signoff/resmira.toml lists them.",
               f"Benches: {', '.join(BENCHES)}; no mismatch samples. Each line is the sign-off",
               "command's own output.", ""]
     failed = []

@@ -96,8 +96,8 @@ def main():
         table.append(f"| {amplitude:g} | " + " | ".join(cells) + " |")
     report = [f"# THD against output amplitude, {version}", "",
               f"Made by `make thd-sweep` (benches/thd_sweep.py): the thd bench at {vdd:g} V and each locked corner's",
-              "process and temperature, the TIA extracted as signoff/resmira.toml lists it and the other blocks",
-              f"as schematics, no mismatch samples. The specification's limit of {limit:g} dBc applies at full scale",
+              "process and temperature, every block extracted as signoff/resmira.toml lists them,",
+              f"no mismatch samples. The specification's limit of {limit:g} dBc applies at full scale",
               f"({FULL_SCALE:g} V peak), so larger amplitudes are shown but not judged. Every figure of each point",
               f"is in {record.name}. A commit that ends in -dirty had changes not yet committed.", "",
               "    " + " ".join(command), "", *table, "", verdict, ""]

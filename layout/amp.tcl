@@ -79,11 +79,7 @@ proc draw_amp {} {
     set cy [dict get $g cy]
     set top [pad_y $g top]
     set bottom [pad_y $g bottom]
-    for {set f 0} {$f < 16} {incr f} {
-        set y [expr {[lindex $units [expr {$f / 2}]] eq "a" ? $top : $bottom}]
-        rect m1 [expr {[finger $g $f] - 0.16}] [expr {$y - 0.13}] [expr {[finger $g $f] + 0.16}] [expr {$y + 0.13}]
-        square via1 [finger $g $f] $y 0.26
-    }
+    pair_gates $g $units $top $bottom
     hwire m2 $top [finger $g 0] [finger $g 15]
     hwire m2 $bottom [finger $g 0] [finger $g 15]
 
@@ -100,15 +96,7 @@ proc draw_amp {} {
     drop inn n [stripe $g 14] $top
 
     # Dummies on vss
-    foreach dummy {dummy_left dummy_right} {
-        set d [geometry $dummy]
-        set y [gate_bar $d top [finger $d 0]]
-        set x [finger $d 0]
-        stack $x $y 1 2
-        vwire m2 $x $y [dict get $d cy]
-        strap $d {0 1 2} [dict get $d cy]
-        drop vss n [stripe $d 0] [dict get $d cy]
-    }
+    tie_dummies {dummy_left dummy_right}
 
     # Pfet row
     set prow {

@@ -334,6 +334,144 @@ proc lay_tracks {untagged} {
     }
 }
 
+# Stacked MIM arrays
+
+# A columns x rows array of cap_mim_m3_2 units (plates joined) over one cap_mim_m3_1
+# unit each, so the shared metal 4 is one net, placed with its lower left (or, with
+# from top, its upper left) at x y; returns the upper array's box. Each m3_1 unit is
+# turned about, so that its bottom-plate strip is on its left, clear of the via strip
+# of the m3_2 unit above. The m3_2 plate starts 1.45 um right of the m3_1 unit's edge:
+# any less brings the strip within 1.34 um of the MiM2 cap (cap2m.11), any more leaves
+# the lower contact outside the upper cap (cap2m.8).
+proc mim_stack {name unit columns rows x y {from bottom}} {
+    device ${name}_upper sky130_fd_pr__cap_mim_m3_2 w $unit l $unit nx $columns ny $rows tconnect 1 bconnect 1
+    if {$from eq "top"} {set y [expr {$y - [lindex [size ${name}_upper] 1]}]}
+    place ${name}_upper $x $y
+    lassign [bounds ${name}_upper] ax0 ay0 ax1 ay1
+    lassign [mim_pitch $unit] pitch_x pitch_y
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            device ${name}_lower_${i}_$j sky130_fd_pr__cap_mim_m3_1 w $unit l $unit
+            select cell ${name}_lower_${i}_$j
+            upsidedown
+            sideways
+            select clear
+            place ${name}_lower_${i}_$j [expr {$ax0 + $i * $pitch_x - 1.45}] [expr {$ay0 + 0.8 + $j * $pitch_y}]
+        }
+    }
+    list $ax0 $ay0 $ax1 $ay1
+}
+
+# Metal 5 from each column's top plates down to a bus under a stack's box, joined
+# there to a metal 3 plane under the bottom plates (the two outer plates on one net);
+# returns the bus's y
+proc mim_top_bus {box columns unit} {
+    lassign $box x0 y0
+    set pitch [lindex [mim_pitch $unit] 0]
+    set offset [expr {$unit / 2.0 + 0.4}]
+    set bus_y [expr {$y0 - 3.5}]
+    for {set i 0} {$i < $columns} {incr i} {
+        set x [expr {$x0 + $i * $pitch + $offset}]
+        vwire m5 $x [expr {$y0 + 0.1}] $bus_y 1.6
+        square m4 $x $bus_y 1.6
+        square via4 $x $bus_y 1.18
+        square via3 $x $bus_y 0.32
+    }
+    hwire m5 $bus_y [expr {$x0 + $offset}] [expr {$x0 + ($columns - 1) * $pitch + $offset}] 1.6
+    return $bus_y
+}
+
+# Column and row pitch of a joined cap_mim_m3_2 array, as the PCell draws it
+proc mim_pitch {unit} {list [expr {$unit + 5.49}] [expr {$unit + 2.0}]}
+
+# Resistor arrays
+
+# A placed res_high_po PCell row of count units of the given width and length: its
+# units' columns, the outer edge of their contact pads, and metal 1 across the pads.
+# The pitch and the bridge's reach beside a column follow the unit width, as the PCell
+# draws them.
+proc res_row {name width length count} {
+    lassign [bounds $name] x0 y0 x1 y1
+    dict create x0 $x0 y0 $y0 x1 $x1 y1 $y1 count $count \
+        cx [expr {($x0 + $x1) / 2.0}] cy [expr {($y0 + $y1) / 2.0}] \
+        body [expr {($length - 0.16) / 2.0}] \
+        pitch [dict get {0.35 0.83 1.41 1.89 5.73 6.21} $width] \
+        reach [dict get {0.35 0.125 1.41 0.655 5.73 2.8} $width]
+}
+
+proc res_column {g i} {
+    dict with g {expr {$cx + ($i - ($count - 1) / 2.0) * $pitch}}
+}
+
+proc res_pad_edge {g side} {
+    dict with g {expr {$side eq "top" ? $cy + $body + 2.13 : $cy - $body - 2.13}}
+}
+
+# Metal 1 over the contact pads of units i to j
+proc res_bridge {g i j side} {
+    set inner [dict with g {expr {$side eq "top" ? $cy + $body + 0.03 : $cy - $body - 0.03}}]
+    set reach [dict get $g reach]
+    rect m1 [expr {[res_column $g $i] - $reach}] $inner [expr {[res_column $g $j] + $reach}] \
+        [res_pad_edge $g $side]
+}
+
+# Metal 1 from unit i's contact out to y
+proc res_stub {g i side y {width 0.6}} {
+    set x [res_column $g $i]
+    vwire m1 $x [expr {[res_pad_edge $g $side] + ($side eq "top" ? -0.3 : 0.3)}] $y $width
+    return $x
+}
+
+# The same, then up to a metal track
+proc res_to_track {g i side y {top 2} {width 0.6}} {
+    set x [res_stub $g $i $side $y $width]
+    stack $x $y 1 $top
+    return $x
+}
+
+# Dummy units below first and from last on: both contacts bridged to their neighbours
+# and, at the row's ends, to the guard ring inset from the array's edge
+proc res_tie_dummies {g first last {inset 0.15}} {
+    set count [dict get $g count]
+    foreach side {top bottom} {
+        set inward [expr {$side eq "top" ? -1.0 : 1.0}]
+        set ya [expr {[res_pad_edge $g $side] + 0.5 * $inward}]
+        set yb [expr {[res_pad_edge $g $side] + 1.0 * $inward}]
+        for {set i 0} {$i < $first - 1} {incr i} {res_bridge $g $i [expr {$i + 1}] $side}
+        for {set i $last} {$i < $count - 1} {incr i} {res_bridge $g $i [expr {$i + 1}] $side}
+        if {$first > 0} {
+            rect m1 [expr {[dict get $g x0] + $inset}] $ya [res_column $g 0] $yb
+        }
+        if {$last < $count} {
+            rect m1 [res_column $g [expr {$count - 1}]] $ya [expr {[dict get $g x1] - $inset}] $yb
+        }
+    }
+}
+
+# Input pair: each finger's gate contact to the bar of its device, top for units
+# marked a and bottom for b, two fingers a unit
+proc pair_gates {g units top bottom} {
+    for {set f 0} {$f < [dict get $g nf]} {incr f} {
+        set y [expr {[lindex $units [expr {$f / 2}]] eq "a" ? $top : $bottom}]
+        set x [finger $g $f]
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        square via1 $x $y 0.26
+    }
+}
+
+# MOSFET dummies: gates, sources and drains on vss
+proc tie_dummies {names} {
+    foreach dummy $names {
+        set d [geometry $dummy]
+        set y [gate_bar $d top [finger $d 0]]
+        set x [finger $d 0]
+        stack $x $y 1 2
+        vwire m2 $x $y [dict get $d cy]
+        strap $d {0 1 2} [dict get $d cy]
+        drop vss n [stripe $d 0] [dict get $d cy]
+    }
+}
+
 # Supply rail on metal 1 and metal 3, stitched every 8 um
 # Keep the metal1 out of the gaps: the rings there belong to wells on other nets.
 proc rail {x0 x1 m1_y0 m1_y1 m3_y0 m3_y1 via_y {gaps {}}} {

@@ -2,7 +2,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] amp.tcl]
 set unit_length 42.85
-set pitch 6.21
 set edge 4.0
 
 begin driver
@@ -24,9 +23,7 @@ lassign [size rarray] array_width array_height
 set rail_top [expr {$edge - 1.0}]
 place rarray $edge [expr {$rail_top + 2.0}]
 lassign [bounds rarray] ax0 ay0 ax1 ay1
-set acx [expr {($ax0 + $ax1) / 2.0}]
-set acy [expr {($ay0 + $ay1) / 2.0}]
-set body [expr {($unit_length - 0.16) / 2.0}]
+set resistor_row [res_row rarray 5.73 $unit_length 20]
 set track(bottom) [expr {$ay0 - 1.0}]
 set y [expr {$ay1 + 0.6}]
 foreach name {links vg in_fb} {
@@ -42,35 +39,21 @@ foreach port [array names amp_pin] {
 }
 lassign $amp_size amp_width amp_height
 
-proc column {i} {expr {$::acx + ($i - 9.5) * $::pitch}}
-proc unit_x {p} {column [expr {$p + 2}]}
-proc pad_edge {side} {expr {$side eq "top" ? $::acy + $::body + 2.13 : $::acy - $::body - 2.13}}
+proc unit_x {p} {res_column $::resistor_row [expr {$p + 2}]}
 proc bridge {p q side net} {
-    set inner [expr {$side eq "top" ? $::acy + $::body + 0.03 : $::acy - $::body - 0.03}]
-    rect m1 [expr {[column $p] - 2.8}] $inner [expr {[column $q] + 2.8}] [pad_edge $side]
-    tag $net m1 [expr {([column $p] + [column $q]) / 2.0}] [expr {($inner + [pad_edge $side]) / 2.0}]
+    res_bridge $::resistor_row $p $q $side
+    set edge [res_pad_edge $::resistor_row $side]
+    set y [expr {$edge + ($side eq "top" ? -1.05 : 1.05)}]
+    tag $net m1 [expr {([res_column $::resistor_row $p] + [res_column $::resistor_row $q]) / 2.0}] $y
 }
-proc to_track {p side y} {
-    set x [unit_x $p]
-    vwire m1 $x [expr {[pad_edge $side] + ($side eq "top" ? -0.3 : 0.3)}] $y 0.6
-    stack $x $y 1 2
-    return $x
-}
+proc to_track {p side y} {res_to_track $::resistor_row [expr {$p + 2}] $side $y}
 proc jumper {p q side y net} {
     hwire m2 $y [to_track $p $side $y] [to_track $q $side $y]
     tag $net m2 [expr {([unit_x $p] + [unit_x $q]) / 2.0}] $y
 }
 
 # Dummies to the ring, which is vss
-foreach side {top bottom} {
-    bridge 0 1 $side vss
-    bridge 18 19 $side vss
-    set inward [expr {$side eq "top" ? -1.0 : 1.0}]
-    set ya [expr {[pad_edge $side] + 0.5 * $inward}]
-    set yb [expr {[pad_edge $side] + 1.0 * $inward}]
-    rect m1 [expr {$ax0 + 0.15}] $ya [column 0] $yb
-    rect m1 [column 19] $ya [expr {$ax1 - 0.15}] $yb
-}
+res_tie_dummies $resistor_row 2 18
 
 # Rin: in, units 0 3 4 7 8 11 12 15, vg
 jumper 0 3 bottom $track(bottom) ri1

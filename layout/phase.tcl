@@ -17,37 +17,16 @@ select clear
 # drives, so their capacitance to substrate never loads cin.
 set cin_columns 9
 set cin_rows 14
-set cin_pitch_x 33.49
-set cin_pitch_y 30.0
-device cin2 sky130_fd_pr__cap_mim_m3_2 w 28 l 28 nx $cin_columns ny $cin_rows tconnect 1 bconnect 1
 set vss_y0 0.0
 set vss_y1 5.0
-place cin2 2.5 [expr {$vss_y1 + 7.0}]
-lassign [bounds cin2] ax0 ay0 ax1 ay1
-for {set i 0} {$i < $cin_columns} {incr i} {
-    for {set j 0} {$j < $cin_rows} {incr j} {
-        device cin1_${i}_$j sky130_fd_pr__cap_mim_m3_1 w 28 l 28
-        select cell cin1_${i}_$j
-        upsidedown
-        sideways
-        select clear
-        place cin1_${i}_$j [expr {$ax0 + $i * $cin_pitch_x - 1.45}] [expr {$ay0 + 0.8 + $j * $cin_pitch_y}]
-    }
-}
+lassign [mim_stack cin 28 $cin_columns $cin_rows 2.5 [expr {$vss_y1 + 7.0}]] ax0 ay0 ax1 ay1
+lassign [mim_pitch 28] cin_pitch_x cin_pitch_y
 
 # in: the metal 3 plane under the array, and the metal 5 plates down to it along the
 # bottom edge
 set cin_plane_x1 [expr {$ax1 + 1.5}]
 rect m3 0.0 [expr {$ay0 - 5.0}] $cin_plane_x1 [expr {$ay1 + 0.5}]
-set bus_y [expr {$ay0 - 3.5}]
-for {set i 0} {$i < $cin_columns} {incr i} {
-    set x [expr {$ax0 + $i * $cin_pitch_x + 14.4}]
-    vwire m5 $x [expr {$ay0 + 0.1}] $bus_y 1.6
-    square m4 $x $bus_y 1.6
-    square via4 $x $bus_y 1.18
-    square via3 $x $bus_y 0.32
-}
-hwire m5 $bus_y [expr {$ax0 + 14.4}] [expr {$ax0 + ($cin_columns - 1) * $cin_pitch_x + 14.4}] 1.6
+mim_top_bus [list $ax0 $ay0] $cin_columns 28
 
 # cin: each column's plate up to a bus over the array
 set cin_bus_y [expr {$ay1 + 1.8}]
@@ -244,37 +223,16 @@ device resistors sky130_fd_pr__res_high_po_1p41 l $unit_length nx 24 guard 1 via
 set res_x0 [expr {$x0 + 6.0}]
 place resistors $res_x0 [expr {$fb_bus_y + 9.0}]
 lassign [bounds resistors] rx0 ry0 rx1 ry1
-set res_cx [expr {($rx0 + $rx1) / 2.0}]
-set res_cy [expr {($ry0 + $ry1) / 2.0}]
-set body [expr {($unit_length - 0.16) / 2.0}]
-proc column {i} {expr {$::res_cx + ($i - 11.5) * 1.89}}
-proc pad_edge {side} {expr {$side eq "top" ? $::res_cy + $::body + 2.13 : $::res_cy - $::body - 2.13}}
-proc bridge {i j side} {
-    set inner [expr {$side eq "top" ? $::res_cy + $::body + 0.03 : $::res_cy - $::body - 0.03}]
-    rect m1 [expr {[column $i] - 0.655}] $inner [expr {[column $j] + 0.655}] [pad_edge $side]
-}
-proc to_track {i side y} {
-    set x [column $i]
-    vwire m1 $x [expr {[pad_edge $side] + ($side eq "top" ? -0.3 : 0.3)}] $y 0.6
-    stack $x $y 1 2
-    return $x
-}
-set track(jump_a) [expr {[pad_edge bottom] - 1.2}]
-set track(jump_b) [expr {[pad_edge top] + 1.2}]
-set track(vg) [expr {[pad_edge top] + 2.2}]
-set track(fb) [expr {[pad_edge top] + 3.2}]
-set track(cin) [expr {[pad_edge top] + 4.2}]
+set resistor_row [res_row resistors 1.41 $unit_length 24]
+set res_cy [dict get $resistor_row cy]
+set track(jump_a) [expr {[res_pad_edge $resistor_row bottom] - 1.2}]
+set track(jump_b) [expr {[res_pad_edge $resistor_row top] + 1.2}]
+set track(vg) [expr {[res_pad_edge $resistor_row top] + 2.2}]
+set track(fb) [expr {[res_pad_edge $resistor_row top] + 3.2}]
+set track(cin) [expr {[res_pad_edge $resistor_row top] + 4.2}]
 
 # Dummies, tied to the guard ring
-foreach side {top bottom} {
-    bridge 0 1 $side
-    bridge 22 23 $side
-    set inward [expr {$side eq "top" ? -1.0 : 1.0}]
-    set ya [expr {[pad_edge $side] + 0.5 * $inward}]
-    set yb [expr {[pad_edge $side] + 1.0 * $inward}]
-    rect m1 [expr {$rx0 - 0.1}] $ya [column 0] $yb
-    rect m1 [column 23] $ya [expr {$rx1 + 0.1}] $yb
-}
+res_tie_dummies $resistor_row 2 22 -0.1
 
 # Chains: letter, the side its neighbours are bridged on, the side it jumps on
 foreach {letter bridged jumps} {a top bottom b bottom top} {
@@ -282,10 +240,10 @@ foreach {letter bridged jumps} {a top bottom b bottom top} {
     foreach position [lsearch -all $order $letter] {
         set i [expr {$position + 2}]
         if {$last ne "" && $i == $last + 1} {
-            bridge $last $i $bridged
+            res_bridge $resistor_row $last $i $bridged
         } elseif {$last ne ""} {
             set y $track(jump_$letter)
-            hwire m2 $y [to_track $last $jumps $y] [to_track $i $jumps $y] 0.4
+            hwire m2 $y [res_to_track $resistor_row $last $jumps $y] [res_to_track $resistor_row $i $jumps $y] 0.4
         }
         set last $i
     }
@@ -297,13 +255,13 @@ set a_last [expr {[lindex [lsearch -all $order a] end] + 2}]
 set b_first [expr {[lindex [lsearch -all $order b] 0] + 2}]
 set b_last [expr {[lindex [lsearch -all $order b] end] + 2}]
 set vg_left [dict get $gather_x vg]
-set vg_right [to_track $a_last top $track(vg)]
-to_track $b_first top $track(vg)
+set vg_right [res_to_track $resistor_row $a_last top $track(vg)]
+res_to_track $resistor_row $b_first top $track(vg)
 hwire m2 $track(vg) $vg_left $vg_right
 tag vg m2 [expr {$vg_left + 1.0}] $track(vg)
-set cin_x [to_track $a_first top $track(cin)]
+set cin_x [res_to_track $resistor_row $a_first top $track(cin)]
 set fb_line [expr {$rx1 + 1.5}]
-hwire m2 $track(fb) [to_track $b_last top $track(fb)] $fb_line
+hwire m2 $track(fb) [res_to_track $resistor_row $b_last top $track(fb)] $fb_line
 tag cin m2 [expr {$cin_x - 1.0}] $track(cin)
 
 # cin: the bus over Cin, down the gap beside the array

@@ -29,14 +29,7 @@ set last [geometry pair3]
 set cy [dict get $first cy]
 set top [pad_y $first top]
 set bottom [pad_y $first bottom]
-for {set b 0} {$b < 4} {incr b} {
-    set g [geometry pair$b]
-    for {set f 0} {$f < 16} {incr f} {
-        set y [expr {[lindex $units [expr {$f / 2}]] eq "a" ? $top : $bottom}]
-        rect m1 [expr {[finger $g $f] - 0.16}] [expr {$y - 0.13}] [expr {[finger $g $f] + 0.16}] [expr {$y + 0.13}]
-        square via1 [finger $g $f] $y 0.26
-    }
-}
+for {set b 0} {$b < 4} {incr b} {pair_gates [geometry pair$b] $units $top $bottom}
 hwire m2 $top [finger $first 0] [finger $last 15]
 hwire m2 $bottom [finger $first 0] [finger $last 15]
 
@@ -57,15 +50,7 @@ foreach b {1 2} {
 }
 
 # Dummies on vss
-foreach dummy {pair_dummy_left pair_dummy_right} {
-    set d [geometry $dummy]
-    set y [gate_bar $d top [finger $d 0]]
-    set x [finger $d 0]
-    stack $x $y 1 2
-    vwire m2 $x $y [dict get $d cy]
-    strap $d {0 1 2} [dict get $d cy]
-    drop vss n [stripe $d 0] [dict get $d cy]
-}
+tie_dummies {pair_dummy_left pair_dummy_right}
 
 # Nfet row: name model w l nf, source gate drain, drop stripes, gate side
 set nrow {
@@ -172,38 +157,11 @@ set link_y(bottom,4) [expr {$ladder_bottom - 1.0}]
 set inn_bottom_y [expr {$link_y(bottom,4) - 1.0}]
 
 lassign [bounds ladder] x0 y0 x1 y1
-set ladder_cx [expr {($x0 + $x1) / 2.0}]
-set ladder_cy [expr {($y0 + $y1) / 2.0}]
-set body [expr {($unit_length - 0.16) / 2.0}]
-proc column {i} {expr {$::ladder_cx + ($i - 35.5) * 1.89}}
-proc pad_edge {side} {expr {$side eq "top" ? $::ladder_cy + $::body + 2.13 : $::ladder_cy - $::body - 2.13}}
-
-# Unit contacts
-proc bridge {i j side} {
-    set inner [expr {$side eq "top" ? $::ladder_cy + $::body + 0.03 : $::ladder_cy - $::body - 0.03}]
-    rect m1 [expr {[column $i] - 0.655}] $inner [expr {[column $j] + 0.655}] [pad_edge $side]
-}
-proc stub {i side y} {
-    set x [column $i]
-    vwire m1 $x [expr {[pad_edge $side] + ($side eq "top" ? -0.3 : 0.3)}] $y 0.6
-    return $x
-}
-proc to_track {i side y} {
-    set x [stub $i $side $y]
-    stack $x $y 1 2
-    return $x
-}
+set ladder [res_row ladder 1.41 $unit_length 72]
 
 # Dummies to the vss ring
-foreach side {top bottom} {
-    bridge 0 1 $side
-    bridge 70 71 $side
-    set inward [expr {$side eq "top" ? -1.0 : 1.0}]
-    set ya [expr {[pad_edge $side] + 0.5 * $inward}]
-    set yb [expr {[pad_edge $side] + 1.0 * $inward}]
-    rect m1 [expr {$x0 + 0.15}] $ya [column 0] $yb
-    rect m1 [column 71] $ya [expr {$x1 - 0.15}] $yb
-}
+res_tie_dummies $ladder 2 70
+set ladder_cy [dict get $ladder cy]
 rect m1 $spine_vss [expr {$ladder_cy - 1.0}] [expr {$x0 + 0.38}] [expr {$ladder_cy + 1.0}]
 
 # Base units, then each branch in series from fb
@@ -214,8 +172,8 @@ set previous ""
 for {set p 1} {$p <= 68} {incr p} {
     set group [lindex $order [expr {$p - 1}]]
     if {$group eq "B"} {
-        lappend fb_reach [to_track [expr {$p + 1}] top $fb_y]
-        lappend inn_bottom_reach [to_track [expr {$p + 1}] bottom $inn_bottom_y]
+        lappend fb_reach [res_to_track $ladder [expr {$p + 1}] top $fb_y]
+        lappend inn_bottom_reach [res_to_track $ladder [expr {$p + 1}] bottom $inn_bottom_y]
         set previous ""
         continue
     }
@@ -233,18 +191,19 @@ foreach k {0 1 2 3 4 5} {
     foreach run $runs($k) {
         set entry [lindex $run 0]
         if {$last eq ""} {
-            lappend fb_reach [to_track $entry top $fb_y]
+            lappend fb_reach [res_to_track $ladder $entry top $fb_y]
         } else {
             set y $link_y($side,$k)
-            set x [to_track $last $side $y]
-            hwire m2 $y $x [to_track $entry $side $y]
+            set x [res_to_track $ladder $last $side $y]
+            hwire m2 $y $x [res_to_track $ladder $entry $side $y]
             tag n${k}_$count m2 [expr {$x + 0.6}] $y
         }
         foreach i [lrange $run 0 end-1] {
             set side [expr {$side eq "top" ? "bottom" : "top"}]
-            bridge $i [expr {$i + 1}] $side
+            res_bridge $ladder $i [expr {$i + 1}] $side
             incr count
-            tag n${k}_$count m1 [expr {([column $i] + [column [expr {$i + 1}]]) / 2.0}] [expr {[pad_edge $side] + ($side eq "top" ? -1.0 : 1.0)}]
+            set between [expr {([res_column $ladder $i] + [res_column $ladder [expr {$i + 1}]]) / 2.0}]
+            tag n${k}_$count m1 $between [expr {[res_pad_edge $ladder $side] + ($side eq "top" ? -1.0 : 1.0)}]
         }
         set side [expr {$side eq "top" ? "bottom" : "top"}]
         set last [lindex $run end]
@@ -266,7 +225,7 @@ proc switch_gate {g k} {
 set switch_right 0.0
 foreach k {0 1 2 3 4} {
     lassign $chain_end($k) i
-    set x [column $i]
+    set x [res_column $ladder $i]
     lassign [size MS$k] width height
     place MS$k [expr {$x - $width / 2.0}] [expr {$switch_top - $height}]
     set g [geometry MS$k]
@@ -275,7 +234,7 @@ foreach k {0 1 2 3 4} {
     strap $g [every 0 $nf] [expr {$cy + 1.0}]
     strap $g [every 1 $nf] [expr {$cy - 1.0}]
     set y [expr {[pad_y $g bottom] - 0.6}]
-    to_track $i top $y
+    res_to_track $ladder $i top $y
     vwire m2 $x $y [expr {$cy - 1.0}]
     tag sw$k m2 $x [expr {($y + $cy - 1.0) / 2.0}]
     vwire m2 [stripe $g 0] [expr {$cy + 1.0}] $inn_top_y
@@ -286,7 +245,7 @@ rect m1 $spine_vss [expr {$switch_top - 0.38}] $switch_right [expr {$switch_top 
 
 # MS5 below the bottom channel
 lassign $chain_end(5) i
-set x [column $i]
+set x [res_column $ladder $i]
 lassign [size MS5] width height
 set ms5_top [expr {$inn_bottom_y - 1.3}]
 place MS5 [expr {$x - $width / 2.0}] [expr {$ms5_top - $height}]
@@ -295,7 +254,7 @@ set cy [dict get $g cy]
 strap $g [every 1 32] [expr {$cy + 1.0}]
 strap $g [every 0 32] [expr {$cy - 1.0}]
 set y [expr {[pad_y $g top] + 0.6}]
-to_track $i bottom $y
+res_to_track $ladder $i bottom $y
 vwire m2 $x $y [expr {$cy + 1.0}]
 tag sw5 m2 $x [expr {($y + $cy + 1.0) / 2.0}]
 set sx [stripe $g 0]
@@ -339,34 +298,18 @@ stack $cf_inn_x $inn_top_y 2 4
 
 # C_in, 7 x 6 stacked units from inn to vss
 
-# Each m3_2 unit sits on an m3_1 unit, so inn is the metal 4 between vss plates on metal 3
-# and metal 5. The m3_1 units are turned about, so that each one's bottom-plate strip is
-# on its left, clear of the via strip of the m3_2 unit above. An m3_2 column is 33.49 um
-# wide and a row 30 um high. Its plate starts 1.45 um right of the m3_1 unit's edge: any
-# less brings the strip within 1.34 um of the MiM2 cap (cap2m.11), any more leaves the
-# lower contact outside the upper cap (cap2m.8).
+# Each m3_2 unit sits on an m3_1 unit (mim_stack), so inn is the metal 4 between vss
+# plates on metal 3 and metal 5.
 set cin_columns 7
 set cin_rows 6
-device cin2 sky130_fd_pr__cap_mim_m3_2 w 28 l 28 nx $cin_columns ny $cin_rows tconnect 1 bconnect 1
-lassign [size cin2] cin_width cin_height
 set cin_x0 [expr {[lindex [bounds cf] 2] + 6.0}]
-place cin2 $cin_x0 [expr {$vss_y - 2.9 - $cin_height}]
-lassign [bounds cin2] ax0 ay0 ax1 ay1
-for {set i 0} {$i < $cin_columns} {incr i} {
-    for {set j 0} {$j < $cin_rows} {incr j} {
-        device cin1_${i}_$j sky130_fd_pr__cap_mim_m3_1 w 28 l 28
-        select cell cin1_${i}_$j
-        upsidedown
-        sideways
-        select clear
-        place cin1_${i}_$j [expr {$ax0 + $i * 33.49 - 1.45}] [expr {$ay0 + 0.8 + $j * 30.0}]
-    }
-}
+lassign [mim_stack cin 28 $cin_columns $cin_rows $cin_x0 [expr {$vss_y - 2.9}] top] ax0 ay0 ax1 ay1
+set cin_pitch_x [lindex [mim_pitch 28] 0]
 
 # inn: each column's plate up to the bus over Cf
 set cin_tabs {}
 for {set i 0} {$i < $cin_columns} {incr i} {
-    lappend cin_tabs [expr {$ax0 + $i * 33.49 + 15.745}]
+    lappend cin_tabs [expr {$ax0 + $i * $cin_pitch_x + 15.745}]
     vwire m4 [lindex $cin_tabs end] [expr {$ay1 - 1.5}] [expr {$ay1 + 1.8}] 2.0
 }
 hwire m4 [expr {$ay1 + 1.8}] [lindex $tops end] [lindex $cin_tabs end] 0.6
@@ -375,15 +318,7 @@ hwire m4 [expr {$ay1 + 1.8}] [lindex $tops end] [lindex $cin_tabs end] 0.6
 # down to it along the bottom edge, clear of the inn strips
 set cin_plane_x1 [expr {$ax1 + 1.5}]
 rect m3 [expr {$ax0 - 2.5}] [expr {$ay0 - 5.0}] $cin_plane_x1 -1.2
-set bus_y [expr {$ay0 - 3.5}]
-for {set i 0} {$i < $cin_columns} {incr i} {
-    set x [expr {$ax0 + $i * 33.49 + 14.4}]
-    vwire m5 $x [expr {$ay0 + 0.1}] $bus_y 1.6
-    square m4 $x $bus_y 1.6
-    square via4 $x $bus_y 1.18
-    square via3 $x $bus_y 0.32
-}
-hwire m5 $bus_y [expr {$ax0 + 14.4}] [expr {$ax0 + ($cin_columns - 1) * 33.49 + 14.4}] 1.6
+mim_top_bus [list $ax0 $ay0] $cin_columns 28
 
 # Ladder buses, vss and inn spines
 set fb_reach [lsort -real $fb_reach]
@@ -464,7 +399,7 @@ foreach net {ib vmid_tia inn out} {
 }
 hwire m2 $fb_y $edge_x [lindex $fb_reach 0]
 port_tag fb m2 [expr {$edge_x + 0.5}] $fb_y 7
-set bottom_y [lindex [bounds cin2] 1]
+set bottom_y [lindex [bounds cin_upper] 1]
 set bottom_y [expr {min($bottom_y, $ay0 - 5.0)}]
 foreach k {5 4 3 2 1 0} {
     lassign $gate_pin($k) x y

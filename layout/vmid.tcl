@@ -8,58 +8,8 @@ set rail_width 4.0
 set tia_y 6.5
 set vmid_y 10.5
 set pad_size 2.4
-set unit_pitch 0.83
 set mim_unit 30.0
-set mim_pitch_x 35.49
-set mim_pitch_y 32.0
-
-# Resistor arrays
-
-# Columns and contacts of a res_high_po_0p35 array, as the PCell draws them
-proc array_geometry {name length} {
-    lassign [bounds $name] x0 y0 x1 y1
-    set count [expr {round(($x1 - $x0 - 2.01) / $::unit_pitch) + 1}]
-    set body [expr {($length - 0.16) / 2.0}]
-    dict create x0 $x0 y0 $y0 x1 $x1 y1 $y1 count $count \
-        cx [expr {($x0 + $x1) / 2.0}] cy [expr {($y0 + $y1) / 2.0}] body $body
-}
-
-proc column {g i} {
-    dict with g {expr {$cx + ($i - ($count - 1) / 2.0) * $::unit_pitch}}
-}
-
-proc pad_edge {g side} {
-    dict with g {expr {$side eq "top" ? $cy + $body + 2.13 : $cy - $body - 2.13}}
-}
-
-proc bridge {g i j side} {
-    set inner [expr {$side eq "top" ? [dict get $g cy] + [dict get $g body] + 0.03 \
-        : [dict get $g cy] - [dict get $g body] - 0.03}]
-    rect m1 [expr {[column $g $i] - 0.125}] $inner [expr {[column $g $j] + 0.125}] [pad_edge $g $side]
-}
-
-# m1 from a contact out to y, then up to metal 2
-proc stub {g i side y {top 2}} {
-    set x [column $g $i]
-    set from [expr {[pad_edge $g $side] + ($side eq "top" ? -0.3 : 0.3)}]
-    vwire m1 $x $from $y 0.26
-    stack $x $y 1 $top
-    return $x
-}
-
-# Dummies at each end, both contacts on the ring
-proc tie_dummies {g first last} {
-    set count [dict get $g count]
-    foreach side {top bottom} {
-        set inward [expr {$side eq "top" ? -1.0 : 1.0}]
-        set ya [expr {[pad_edge $g $side] + 0.5 * $inward}]
-        set yb [expr {[pad_edge $g $side] + 1.0 * $inward}]
-        for {set i 0} {$i < $first - 1} {incr i} {bridge $g $i [expr {$i + 1}] $side}
-        for {set i $last} {$i < $count - 1} {incr i} {bridge $g $i [expr {$i + 1}] $side}
-        if {$first > 0} {rect m1 [expr {[dict get $g x0] + 0.15}] $ya [column $g 0] $yb}
-        if {$last < $count} {rect m1 [column $g [expr {$count - 1}]] $ya [expr {[dict get $g x1] - 0.15}] $yb}
-    }
-}
+lassign [mim_pitch $mim_unit] mim_pitch_x mim_pitch_y
 
 # 30 Mohm section: 50 units of 612 um in one ring, RF1 in the right-hand column and
 # RF50 in the left-hand one, so both ends of the string come out at the bottom
@@ -67,16 +17,16 @@ set string_x0 [expr {$pad_size + 1.0}]
 set string_y0 [expr {$vmid_y + 2.0}]
 device string sky130_fd_pr__res_high_po_0p35 l 612 nx 50 viagl 100 viagr 100
 place string $string_x0 $string_y0
-set string [array_geometry string 612]
+set string [res_row string 0.35 612 50]
 for {set i 0} {$i < 49} {incr i} {
-    bridge $string $i [expr {$i + 1}] [expr {$i % 2 == 0 ? "top" : "bottom"}]
+    res_bridge $string $i [expr {$i + 1}] [expr {$i % 2 == 0 ? "top" : "bottom"}]
 }
 for {set i 1} {$i < 50} {incr i} {
-    tag tia$i m1 [expr {([column $string [expr {50 - $i}]] + [column $string [expr {49 - $i}]]) / 2.0}] \
-        [expr {[pad_edge $string [expr {(49 - $i) % 2 == 0 ? "top" : "bottom"}]] + ((49 - $i) % 2 == 0 ? -1.0 : 1.0)}]
+    tag tia$i m1 [expr {([res_column $string [expr {50 - $i}]] + [res_column $string [expr {49 - $i}]]) / 2.0}] \
+        [expr {[res_pad_edge $string [expr {(49 - $i) % 2 == 0 ? "top" : "bottom"}]] + ((49 - $i) % 2 == 0 ? -1.0 : 1.0)}]
 }
-set string_tia_x [stub $string 0 bottom $tia_y 4]
-stub $string 49 bottom $vmid_y
+set string_tia_x [res_to_track $string 0 bottom $tia_y 4 0.26]
+res_to_track $string 49 bottom $vmid_y 2 0.26
 
 # Divider: RT1..RT4 (T) and RB1..RB4 (B) as T B T B B T B T about the centre, two
 # dummies at each end. The supply, tap and vmid contacts face up, the series links down.
@@ -84,25 +34,25 @@ device divider sky130_fd_pr__res_high_po_0p35 l 150 nx 12 viagl 100 viagr 100
 set divider_height [lindex [size divider] 1]
 set divider_x0 [expr {[dict get $string x1] + 1.0}]
 place divider $divider_x0 [expr {[dict get $string y1] - $divider_height}]
-set divider [array_geometry divider 150]
-tie_dummies $divider 2 10
+set divider [res_row divider 0.35 150 12]
+res_tie_dummies $divider 2 10
 
 # Series links underneath: top1 (RT1-RT2), bot1 (RB1-RB2), bot3 (RB3-RB4), top3 (RT3-RT4)
 set low [expr {[dict get $divider y0] - 1.0}]
 foreach {net a b y} [list top1 2 4 $low bot1 3 5 [expr {$low - 0.8}] \
         bot3 6 8 [expr {$low - 0.8}] top3 7 9 $low] {
-    hwire m2 $y [stub $divider $a bottom $y] [stub $divider $b bottom $y]
-    tag $net m2 [column $divider $a] $y
+    hwire m2 $y [res_to_track $divider $a bottom $y 2 0.26] [res_to_track $divider $b bottom $y 2 0.26]
+    tag $net m2 [res_column $divider $a] $y
 }
 
 # Contacts on top: bot2 (RB2-RB3) bridged, RB4 to the ring through the right dummies,
 # then the tap and vmid tracks out to the right
-bridge $divider 5 6 top
-tag bot2 m1 [expr {([column $divider 5] + [column $divider 6]) / 2.0}] [expr {[pad_edge $divider top] - 1.0}]
+res_bridge $divider 5 6 top
+tag bot2 m1 [expr {([res_column $divider 5] + [res_column $divider 6]) / 2.0}] [expr {[res_pad_edge $divider top] - 1.0}]
 set high [expr {[dict get $divider y1] + 1.2}]
 set tap_y [expr {$high + 0.8}]
 set divider_vmid_y [expr {$high + 1.6}]
-hwire m2 $high [stub $divider 8 top $high] [stub $divider 10 top $high]
+hwire m2 $high [res_to_track $divider 8 top $high 2 0.26] [res_to_track $divider 10 top $high 2 0.26]
 
 # Ring ties: the divider's ring to the string's, and the string's down to the vss rail
 rect m1 [expr {[dict get $string x1] - 0.4}] [expr {[dict get $divider y0] + 1.0}] \
@@ -118,23 +68,6 @@ set mim_x0 [expr {$tap_x + 3.5}]
 
 # MIM stacks: an m3_2 array over single m3_1 units, as in the TIA's C_in. Metal 4 is
 # the shared plate, metal 3 an unbroken plane under the array, metal 5 the m3_2 tops.
-proc mim_stack {name columns rows x0 y0} {
-    set unit $::mim_unit
-    device ${name}_upper sky130_fd_pr__cap_mim_m3_2 w $unit l $unit nx $columns ny $rows tconnect 1 bconnect 1
-    place ${name}_upper $x0 $y0
-    lassign [bounds ${name}_upper] ax0 ay0 ax1 ay1
-    for {set i 0} {$i < $columns} {incr i} {
-        for {set j 0} {$j < $rows} {incr j} {
-            device ${name}_lower_${i}_$j sky130_fd_pr__cap_mim_m3_1 w $unit l $unit
-            select cell ${name}_lower_${i}_$j
-            upsidedown
-            sideways
-            select clear
-            place ${name}_lower_${i}_$j [expr {$ax0 + $i * $::mim_pitch_x - 1.45}] [expr {$ay0 + 0.8 + $j * $::mim_pitch_y}]
-        }
-    }
-    list $ax0 $ay0 $ax1 $ay1
-}
 
 # Metal 4 tab of each column's shared plate, and metal 5 tail of each column's top plates
 proc plate_x {x0 i} {expr {$x0 + $i * $::mim_pitch_x + 16.745}}
@@ -143,7 +76,7 @@ proc top_x {x0 i} {expr {$x0 + $i * $::mim_pitch_x + 15.4}}
 # C3 under C4, 7 x 8: vmid_tia on metal 4, vss on metal 3 and 5
 set filter_columns 7
 set filter_rows 8
-lassign [mim_stack filter $filter_columns $filter_rows $mim_x0 [expr {$tia_y + 1.8}]] fx0 fy0 fx1 fy1
+lassign [mim_stack filter $mim_unit $filter_columns $filter_rows $mim_x0 [expr {$tia_y + 1.8}]] fx0 fy0 fx1 fy1
 set shared_y [expr {$fy1 + 3.5}]
 for {set i 0} {$i < $filter_columns} {incr i} {
     vwire m4 [plate_x $fx0 $i] [expr {$fy0 + 1.5}] $tia_y 2.0
@@ -164,7 +97,7 @@ hwire m4 $tia_y $string_tia_x [plate_x $fx0 [expr {$filter_columns - 1}]] 0.6
 # C1 under C2, 6 x 11: vss on metal 4, the tap on metal 3, vmid on metal 5
 set tap_columns 6
 set tap_rows 11
-lassign [mim_stack tapcap $tap_columns $tap_rows $mim_x0 [expr {$shared_y + 3.0}]] cx0 cy0 cx1 cy1
+lassign [mim_stack tapcap $mim_unit $tap_columns $tap_rows $mim_x0 [expr {$shared_y + 3.0}]] cx0 cy0 cx1 cy1
 for {set i 0} {$i < $tap_columns} {incr i} {
     vwire m4 [plate_x $cx0 $i] [expr {$cy0 + 1.5}] $shared_y 2.0
     vwire m5 [top_x $cx0 $i] [expr {$cy1 - 0.1}] [expr {$cy1 + 3.5}] 1.6
@@ -184,12 +117,12 @@ hwire m2 $vmid_y [expr {$pad_size / 2.0}] $vmid_x
 stack $vmid_x $vmid_y 2 3
 vwire m3 $vmid_x $vmid_y $divider_vmid_y 1.0
 stack $vmid_x $divider_vmid_y 2 3
-hwire m2 $divider_vmid_y [stub $divider 3 top $divider_vmid_y] $vmid_x
-stub $divider 9 top $divider_vmid_y
+hwire m2 $divider_vmid_y [res_to_track $divider 3 top $divider_vmid_y 2 0.26] $vmid_x
+res_to_track $divider 9 top $divider_vmid_y 2 0.26
 
 # Tap, from the divider down into C1's plane
-hwire m2 $tap_y [stub $divider 4 top $tap_y] $tap_x
-stub $divider 7 top $tap_y
+hwire m2 $tap_y [res_to_track $divider 4 top $tap_y 2 0.26] $tap_x
+res_to_track $divider 7 top $tap_y 2 0.26
 stack $tap_x $tap_y 2 3
 vwire m3 $tap_x $tap_y [expr {$cy1 - 4.0}] 1.0
 rect m3 $tap_x [expr {$cy1 - 4.5}] [expr {$cx0 - 2.0}] [expr {$cy1 - 1.5}]
@@ -199,8 +132,8 @@ set vdd_y0 [expr {$divider_vmid_y + 1.5}]
 set height [expr {$vdd_y0 + $rail_width}]
 rect m3 0.0 0.0 $width $rail_width
 rect m3 0.0 $vdd_y0 $width $height
-set supply_x [column $divider 2]
-vwire m1 $supply_x [expr {[pad_edge $divider top] - 0.3}] [expr {$vdd_y0 + 1.0}] 0.26
+set supply_x [res_column $divider 2]
+vwire m1 $supply_x [expr {[res_pad_edge $divider top] - 0.3}] [expr {$vdd_y0 + 1.0}] 0.26
 stack $supply_x [expr {$vdd_y0 + 1.0}] 1 3
 
 # Port pads on the left edge
