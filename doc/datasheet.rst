@@ -776,10 +776,10 @@ at c424e36 ss_cold at 25 C lands on phase code 2 at 5.828 and 5.799 degrees (1.6
 
 One crossed corner runs out of trim range. At ss with resistors and capacitors low,
 1.62 V, the 25 C trims end on gain code 0, so trim_spare_25c reads 0, and at -40 C the
-gain can't be trimmed (1217.6 ohm at code 0). The ladder's reach and the 4-bit
+gain can't be trimmed (1217.8 ohm at code 0). The ladder's reach and the 4-bit
 bank's span are short of what the crossed corners need with a spare code each way. This
-was found by ``make crossed`` at e5ad854 (runs/crossed.md), before the other blocks were
-drawn, and is listed in signoff/pending.
+was found by ``make crossed`` (runs/crossed.md, at 8a63ef7 with every block extracted)
+and is listed in signoff/pending.
 
 The output offset is not trimmed. Before trim it is -0.58 mV on average with a 3 sigma
 spread of 7.1 mV over 30 mismatch samples at tt.

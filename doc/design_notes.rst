@@ -1010,10 +1010,10 @@ Crossed corners
 ---------------
 
 ``make crossed`` runs startup, stability, thd at 1.62 V and trim at four crossings of
-transistor, passive, supply and temperature extremes (benches/crossed.toml), with the
-extracted TIA, and writes runs/crossed.md. At e5ad854 every amplifier stays stable
-(52.6 degrees at worst, the driver at ff, 1.62 V, 105 C with resistors and capacitors
-low), the bias starts within 10.9 us and THD is -71.5 dBc at worst. The trim is where
+transistor, passive, supply and temperature extremes (benches/crossed.toml) and writes
+runs/crossed.md. At 8a63ef7, with every block extracted, every amplifier stays stable
+(51.2 degrees at worst, the driver at ff, 1.62 V, 105 C with resistors and capacitors
+low), the bias starts within 11.0 us and THD is -71.5 dBc at worst. The trim is where
 the crossings bite:
 
 .. list-table::
@@ -1024,17 +1024,20 @@ the crossings bite:
      - Trim at 25 C (codes gain, phase; 1.62 and 1.98 V)
      - Trim at the corner's own temperature
    * - ss, 1.62 V, -40 C, R and C low
-     - 0, 14 both (untrimmed 1075 ohm); 0 spare codes, so trim_spare_25c is missed
-     - gain 1217.6 ohm at code 0, untrimmable; phase 5.52 degrees at code 14
+     - 0, 13 both (untrimmed 1075 ohm); 0 spare codes, so trim_spare_25c is missed
+     - gain 1217.8 ohm at code 0, untrimmable; phase 5.49 degrees at code 13
    * - ff, 1.62 V, 105 C, R and C high
-     - 54, 1 both
+     - 54, 2 both
      - gain code 63, no spare code; phase code 1
    * - ff, 1.62 V, 105 C, R and C low
-     - 3, 13 both
-     - 10, 12
+     - 3, 12 and 13
+     - 10, 11
    * - ss, 1.98 V, 105 C, R and C high
-     - 51, 1 both
+     - 51, 2 both
      - 61, 1
+
+The earlier record, at e5ad854 with only the TIA drawn, had the same gain codes; the
+re-centred C0 moved the phase codes by one at most.
 
 ss with low resistors gives the least untrimmed gain (1075 ohm at 25 C, against 1090 at
 ff with low resistors, because the slower TIA loses more coil current), and ff with high

@@ -77,7 +77,7 @@ row on the extracted block alone (runs at 0d661fc, the core's at c424e36):
 tia.toml and phase.toml each catch a planted layout fault by LVS (a pair finger on the
 wrong gate; a bank unit on the wrong bit). signoff/pending lists what is still open: the
 drift stretch row and one crossed corner. Crossed corners, outside CI, are in
-runs/crossed.md (`make crossed`, made before the blocks were drawn); one of them, ss
+runs/crossed.md (`make crossed` at 8a63ef7, every block extracted); one of them, ss
 with resistors and capacitors low, runs out of gain codes.
 
 Resmira has no logic (the trim bits are static pins), so there is no RTL, digital
@@ -166,9 +166,10 @@ made again since:
 | Power-up with a full-scale input | `make powerup` | within 0.5% of the settled transimpedance from 45.9 ms at tt (runs/powerup_e5ad854.md) |
 | Trim statistics, 3000 parts at 25 C | `make trim-stats` | all trimmed into both windows with a spare code each way; gain codes 3 to 54, phase codes 2 to 12 (runs/trim_stats_e5ad854.md) |
 
-Records that do not run on the model, also outside CI: `make crossed` (runs/crossed.md),
-`make sources` (runs/sources_e5ad854.md) and `make thd-sweep` (runs/thd_sweep_e5ad854.md),
-all at e5ad854, with the TIA extracted and the other blocks as schematics.
+Records that do not run on the model, also outside CI: `make crossed` (runs/crossed.md,
+at 8a63ef7 with every block extracted), and `make sources` (runs/sources_e5ad854.md) and
+`make thd-sweep` (runs/thd_sweep_e5ad854.md), both at e5ad854 with the TIA extracted and
+the other blocks as schematics.
 
 doc/datasheet.rst has the curves, drawn by `make plots`.
 
