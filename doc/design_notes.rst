@@ -1006,6 +1006,12 @@ and 31 (driver), each on one core (0d661fc). make signoff runs resmira.toml on e
 and beside it the other configurations one after the other on one core each, since most
 of their time is single-threaded DRC.
 
+The clean-clone .ci/run at 70a8e99 took 23.5 minutes wall and 132 CPU-minutes (user plus
+sys) on 8 cores, against 215 at 0065036 and the budget of 180: resmira.toml 110
+CPU-minutes in 18.2 minutes wall, and beside it core.toml 10.0 (10.8 minutes wall, 639 s
+of it DRC on one core), phase.toml 3.4, tia.toml 3.4, vmid.toml 2.8, bias.toml 0.5 and
+driver.toml 0.5; the build and pytest took the rest.
+
 Crossed corners
 ---------------
 

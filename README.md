@@ -202,7 +202,8 @@ with ngspice 45, xschem 3.4.7, Magic 8.3, OpenVAF and the SKY130 kit under PDK_R
 last line of SIGNOFF PASS means signed off. Both targets make their own Python environment in
 build/venv from requirements.txt (numpy, scipy, matplotlib, pytest) and their own
 $HOME/.xschem.
-`make test` took 15.5 minutes on 8 cores at 8aa3dcc.
+On a clean clone at 70a8e99, .ci/run (which calls `make test`) took 23.5 minutes and 132
+CPU-minutes (user plus sys) on 8 cores; the whole chain's configuration took 110 of them.
 
 Design notes, with every attempt that missed a target, are in doc/design_notes.rst;
 the design review's findings and the runs that cover them are in doc/design_review.rst.
