@@ -3,8 +3,6 @@
 import os
 from pathlib import Path
 
-import numpy as np
-
 import measure
 
 TOLERANCE = 0.01
@@ -13,12 +11,8 @@ NODES = ("vmid", "tia")
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    table = np.loadtxt(folder / "vmid_settle.dat", ndmin=2)
-    if table.shape[1] != 2 * len(NODES):
-        raise measure.MeasureError(f"vmid_settle.dat has {table.shape[1]} columns, not {2 * len(NODES)}")
-    time = table[:, 0]
-    for n, name in enumerate(NODES):
-        voltage = table[:, 2 * n + 1]
+    time, *voltages = measure.extract.read_columns(folder / "vmid_settle.dat", len(NODES))
+    for name, voltage in zip(NODES, voltages):
         # counted from the start of the ramp
         print(f"{name}_ms = {measure.settling_time(time, voltage, TOLERANCE) * 1e3:.4g}")
         print(f"{name}_v = {voltage[-1]:.4g}")
