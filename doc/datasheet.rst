@@ -605,8 +605,10 @@ and until the 47 uF blocking capacitor has charged to it through the ladder, the
 sits starved near 0.53 V and passes no signal. On the model at tt (``make powerup``,
 runs/powerup_e5ad854.md), with a full-scale 100 kHz primary current running
 from the start of a 10 us supply ramp, the transimpedance is within 0.5% of its
-settled 1252.3 ohm from 45.9 ms on. Allow 50 ms after power-up before the output is
-used, and more at ss_cold, where the ladder's resistance is about 7% higher.
+settled 1252.3 ohm from 45.9 ms on. Allow 50 ms after power-up at tt before the output
+is used. At ss_cold the output is still dead well beyond 50 ms: at the slow, cold end the
+47 uF capacitor charges through the starved TIA far more slowly, so a system must wait
+longer there.
 
 .. figure:: powerup.png
 
@@ -768,6 +770,13 @@ Gain drift is a stretch row and is missed. After a trim at 25 C the gain moves b
 res_high_po film, so the gain follows that film's temperature coefficient. A system that
 needs the gain within 2% over temperature must correct it from a temperature reading of
 its own.
+
+The lag moves too after a 25 C trim: by the drift bench's phase_drift_deg (at 12365fb,
+every block extracted) it moves -0.22 to -0.27 degrees at -40 C and +0.40 to +0.46
+degrees at 105 C, against a window of +/-0.3 degrees, because the phase stage's
+res_high_po feedback resistor sets its pole with the bank. So a part trimmed at 25 C can
+leave the phase window at the temperature ends; at 105 C the typical part lags 6.20
+degrees. The phase row holds because each point is trimmed at its own temperature.
 
 At the slow end the phase bank's step is about 0.6 degrees, the whole width of the phase
 window, so a part there trims into the window but not always to its middle. In the run

@@ -310,6 +310,12 @@ schematics) unless it names another run.
      - vmid.toml holds vmid_tia's settling after the supply ramp
      - vmid_settle: vmid_tia within 1% after 37.8 ms at worst (ss_cold), against at
        most 50 ms
+   * - 28
+     - Datasheet omitted lag drift after a 25 C trim and the ss_cold power-up wait
+     - minor
+     - +0.40 to +0.46 degrees at 105 C; ss_cold dead past 50 ms
+     - Known limits and Start-up and power-up say so
+     - drift bench, phase_drift_deg
 
 Crossed corners (``make crossed``, runs/crossed.md) go past the locked ones, and their
 results are kept in doc/design_notes.rst.
